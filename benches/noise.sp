@@ -1,0 +1,106 @@
+Channel noise over one frame
+* Small-signal estimate from .noise, since ngspice has no periodic noise analysis. Real blocks
+* from benches/ss_slice.inc (bias_gen, ctia, buffer tracking through cal_switch in frame mode,
+* trim_dac at code 100000 through level_up), not channel_core. The LPF and CDS are left out:
+* scripts/noise_figure.py adds their sampled kT/C and the CDS frame weighting; the CTIA output
+* carries the LPF sampling cap (10 pF cap_cmim, its load in ph1). The choppers stand still
+* (ph1), so the CTIA's own 1/f noise is counted unchopped. The detector resistor is noiseless,
+* since its own noise is excluded. AC bench: no supply ripple.
+* Bench-only aids (R7): a noiseless 1e15 H inductor with a source from out to det closes the DC
+* path across Cint (resonance near 1 mHz, below the band; out = det + 0.4 V); a second one holds
+* det at DC from vhold, set by secant steps until it carries under 2 nA, so the operating point
+* is the free one. Both are open in the band. Nodesets start the op.
+* Writes in the run folder: operating_point.txt, channel_transfer.txt, channel_noise.txt,
+* buffer_noise.txt (read by scripts/noise_figure.py).
+.include $ROOT/benches/ss_slice.inc
+.nodeset v(det)=1.1 v(det_far)=1.1 v(force)=1.1 v(xs.sense)=1.1 v(integrator)=1.5
++ v(xs.xctia.xb)={vdd} v(xs.xctia.x)=0 v(xs.xctia.xd)=0 v(xs.xctia.sint)={vdd} v(xs.xctia.sint_b)=0
++ v(xs.xctia.fa)=0.18 v(xs.xctia.fb)=0.18 v(xs.xctia.da)=0.18 v(xs.xctia.db)=0.18 v(xs.xctia.tail)=1.9
++ v(xs.xctia.ga)=1.1 v(xs.xctia.gb)=1.1 v(xs.xctia.xa)={vdd-0.85} v(xs.xctia.ya)={vdd-0.2}
++ v(xs.xctia.yb)={vdd-0.2} v(xs.xctia.ta)={vdd-0.2} v(xs.xctia.tb)={vdd-0.2}
+
+* Supplies and references
+vsupply vdd 0 {vdd}
+vlogic vddl 0 {vddl}
+vgnd lo 0 0
+vrefsrc vref_src 0 1.1
+rref vref_src vref 1k
+
+* Integrate in frame mode at the middle code
+xs det det_far vref vref integrator force force vdd lo vddl vdd ss_slice
+
+* Model the detector without its own noise
+rdet det_far det 16.7k noisy=0
+cdet det_far det 6.1p
+idark det det_far 0.76n
+iphoto det det_far dc 0 ac 1
+
+* Load the CTIA with the LPF sampling cap
+xload integrator 0 cap_cmim w=81.6u l=81.6u
+
+* Close the DC path across Cint
+vos integrator lx 0.4
+lclose lx det 1e15
+* Hold det at DC, nulled before the analysis
+vhold hsrc 0 1.1
+lhold hsrc det 1e15
+
+.control
+set num_threads=1
+
+* Null the hold
+set va0 = 1.1
+set va1 = 1.0995
+alter vhold dc = $va0
+op
+let tmp = i(vhold)
+set ia0 = "$&tmp"
+repeat 6
+  alter vhold dc = $va1
+  op
+  let tmp = i(vhold)
+  set ia1 = "$&tmp"
+  let di = ($ia1) - ($ia0)
+  if abs(di) gt 1e-15
+    let vn = ($va1) - ($ia1) * (($va1) - ($va0)) / di
+    set va0 = "$va1"
+    set ia0 = "$ia1"
+    set va1 = "$&vn"
+  end
+end
+alter vhold dc = $va1
+op
+
+* Check the operating point
+let vd = v(vdd)
+let det_error = v(det) - v(vref)
+let ihold = abs(i(vhold))
+let sat_n = (v(xs.xctia.fa) gt 0.1) & (v(integrator) - v(xs.xctia.fb) gt 0.12) & (v(xs.xctia.xa) - v(xs.xctia.fa) gt 0.12)
+let sat_p = (vd - v(xs.xctia.ya) gt 0.1) & (v(xs.xctia.yb) - v(integrator) gt 0.12) & (v(xs.xctia.ya) - v(xs.xctia.xa) gt 0.12)
+let sat_t = (vd - v(xs.xctia.tail) gt 0.18) & (v(xs.xctia.tail) - v(xs.xctia.da) gt 0.2)
+let railed = 1 - (sat_n & sat_p & sat_t & (ihold lt 2n))
+let op_ok = (abs(det_error) lt 5m) & (railed eq 0)
+let det_mv = det_error * 1e3
+let ihold_na = ihold * 1e9
+echo "op_ok = $&op_ok"
+echo "op_det_mv = $&det_mv"
+echo "op_hold_na = $&ihold_na"
+wrdata operating_point.txt det_error railed
+
+if op_ok gt 0
+  * Take the input transfer
+  ac dec 20 0.1 10meg
+  let transfer = mag(v(integrator))
+  wrdata channel_transfer.txt transfer
+  * Take the output noise
+  noise v(integrator) iphoto dec 20 0.1 10meg
+  * the spectrum plot comes just before the integrated one
+  setplot previous
+  wrdata channel_noise.txt onoise_spectrum
+  * Take the noise across the detector
+  noise v(det_far, det) iphoto dec 20 0.1 10meg
+  setplot previous
+  wrdata buffer_noise.txt onoise_spectrum
+end
+.endc
+.end

@@ -1,0 +1,155 @@
+* Chopper CTIA
+* PMOS-input folded-cascode OTA with choppers at the input gates, at the folding nodes (pair and
+* sink drains to the NMOS cascode sources) and at the PMOS cascode current sources, so that the
+* single-ended output stays unchopped. Cint 14 pF from det to cp; cp joins out through s_int.
+* rst high: out tied to det. rst and pre high: cp leaves out and sits at vpre (about 0.8 V).
+* ph1 high: straight (det on the out-side gate gb). ph2 high: crossed.
+.subckt ctia det vref out ib ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd vss
+
+* bias from ib (5 uA sink)
+* take ib into diode; L 2u for matching
+xmb1 ib ib vdd vdd sg13_hv_pmos w=24u l=2u ng=2
+* mirror 5 uA for nbias
+xmb2 nbias ib vdd vdd sg13_hv_pmos w=24u l=2u ng=2
+* set sink gate; copy of sink density
+xmb3 nbias nbias vss vss sg13_hv_nmos w=36u l=3u ng=2
+* mirror 5 uA for ncasc
+xmb4 ncasc ib vdd vdd sg13_hv_pmos w=24u l=2u ng=2
+* copy cascode density; Vgs of mn2
+xmb5 ncasc ncasc nx vss sg13_hv_nmos w=60u l=2u ng=6
+* set folding node near 0.17 V; triode device
+xmb6 nx ncasc vss vss sg13_hv_nmos w=3.8u l=2u
+* sink 5 uA for pcasc
+xmb7 pcasc nbias vss vss sg13_hv_nmos w=36u l=3u ng=2
+* set PMOS source node near vdd-0.2; narrow triode device
+xmb8 px pcasc vdd vdd sg13_hv_pmos w=6u l=2u
+* copy PMOS cascode density
+xmb9 pcasc pcasc px vdd sg13_hv_pmos w=40u l=1u ng=4
+
+* input chopper (before the gates)
+* pass det and vref; small TGs on gate nodes only
+xsi1n det ph1 gb vss sg13_hv_nmos w=1u l=0.45u
+xsi1p det ph1_b gb vdd sg13_hv_pmos w=2u l=0.45u
+xsi2n vref ph1 ga vss sg13_hv_nmos w=1u l=0.45u
+xsi2p vref ph1_b ga vdd sg13_hv_pmos w=2u l=0.45u
+xsi3n det ph2 ga vss sg13_hv_nmos w=1u l=0.45u
+xsi3p det ph2_b ga vdd sg13_hv_pmos w=2u l=0.45u
+xsi4n vref ph2 gb vss sg13_hv_nmos w=1u l=0.45u
+xsi4p vref ph2_b gb vdd sg13_hv_pmos w=2u l=0.45u
+
+* input pair and tail
+* tail 20 uA, 4x ib diode
+xmt tail ib vdd vdd sg13_hv_pmos w=96u l=2u ng=8
+* gm/ID 12 at 10 uA; L 1u for ft
+xm1a da ga tail tail sg13_hv_pmos w=40u l=1u ng=4
+xm1b db gb tail tail sg13_hv_pmos w=40u l=1u ng=4
+
+* NMOS sinks (15 uA)
+* gm/ID 15 for low vdsat; L 3u for ro
+xmn1a da nbias vss vss sg13_hv_nmos w=108u l=3u ng=6
+xmn1b db nbias vss vss sg13_hv_nmos w=108u l=3u ng=6
+
+* folding-node chopper
+* carry 5 uA difference current; low Ron
+xsf1 da ph1 fa vss sg13_hv_nmos w=4u l=0.45u
+xsf2 db ph1 fb vss sg13_hv_nmos w=4u l=0.45u
+xsf3 da ph2 fb vss sg13_hv_nmos w=4u l=0.45u
+xsf4 db ph2 fa vss sg13_hv_nmos w=4u l=0.45u
+
+* NMOS cascodes (5 uA)
+* gm/ID 21 for low vdsat; L 2u for gain
+xmn2a xa ncasc fa vss sg13_hv_nmos w=60u l=2u ng=6
+xmn2b out ncasc fb vss sg13_hv_nmos w=60u l=2u ng=6
+
+* PMOS cascodes (5 uA)
+* gm/ID 15; L 1u for gain
+xmp2a xa pcasc ya vdd sg13_hv_pmos w=40u l=1u ng=4
+xmp2b out pcasc yb vdd sg13_hv_pmos w=40u l=1u ng=4
+
+* cascode current-source chopper
+* pass 5 uA near vdd; PMOS only
+xst1 ta ph1_b ya vdd sg13_hv_pmos w=8u l=0.45u
+xst2 tb ph1_b yb vdd sg13_hv_pmos w=8u l=0.45u
+xst3 ta ph2_b yb vdd sg13_hv_pmos w=8u l=0.45u
+xst4 tb ph2_b ya vdd sg13_hv_pmos w=8u l=0.45u
+
+* PMOS current sources (mirror, gate at xa)
+* gm/ID 14 for low vdsat; L 2u for ro
+xmp1a ta xa vdd vdd sg13_hv_pmos w=60u l=2u ng=4
+xmp1b tb xa vdd vdd sg13_hv_pmos w=60u l=2u ng=4
+
+* integrating capacitor
+* set Cint 14 pF; top plate on det
+xcint det cp cap_cmim w=96.6u l=96.6u
+
+* reset: out to det while rst high
+* keep small; injection lands on Cint
+xsrn det rst out vss sg13_hv_nmos w=0.6u l=0.45u
+xsrp det rst_b out vdd sg13_hv_pmos w=0.6u l=0.45u
+* cancel injection; half-size dummies
+xsrnd det rst_b det vss sg13_hv_nmos w=0.3u l=0.45u
+xsrpd det rst det vdd sg13_hv_pmos w=0.3u l=0.45u
+
+* s_int: cp to out unless precharging
+* x = rst and pre. s_int opens as x rises and closes only after x and its delayed copy
+* are both low, so it never closes while s_pre or s_rst still conduct.
+* make xb = nand(rst, pre)
+xna_p1 xb rst vdd vdd sg13_hv_pmos w=1u l=0.45u
+xna_p2 xb pre vdd vdd sg13_hv_pmos w=1u l=0.45u
+xna_n1 xb rst nan vss sg13_hv_nmos w=1u l=0.45u
+xna_n2 nan pre vss vss sg13_hv_nmos w=1u l=0.45u
+* make x
+xix_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xix_p x xb vdd vdd sg13_hv_pmos w=1u l=0.45u
+* delay xb by about 35 ns; tau 50 ns
+xrdx xb xbrc vss rppd w=0.5u l=192u
+xcdx xbrc vss cap_cmim w=18.3u l=18.3u
+* restore x, delayed
+xid_n xd xbrc vss vss sg13_hv_nmos w=0.5u l=0.45u
+xid_p xd xbrc vdd vdd sg13_hv_pmos w=1u l=0.45u
+* make sint = nor(x, xd)
+xno_p1 non x vdd vdd sg13_hv_pmos w=2u l=0.45u
+xno_p2 sint xd non vdd sg13_hv_pmos w=2u l=0.45u
+xno_n1 sint x vss vss sg13_hv_nmos w=0.5u l=0.45u
+xno_n2 sint xd vss vss sg13_hv_nmos w=0.5u l=0.45u
+* make sint_b
+xis_n sint_b sint vss vss sg13_hv_nmos w=0.5u l=0.45u
+xis_p sint_b sint vdd vdd sg13_hv_pmos w=1u l=0.45u
+* Ramp the s_int gates over about 1 us so that out (at vref, 20 pF load) slides to cp
+* through a slowly closing switch with the loop closed, not by charge sharing into det.
+* ramp sint; tau 1 us
+xrsr sint sintr vss rppd w=0.5u l=961u
+xcsr sintr vss cap_cmim w=36.5u l=36.5u
+* ramp sint_b; tau 1 us
+xrsbr sint_b sintbr vss rppd w=0.5u l=961u
+xcsbr sintbr vss cap_cmim w=36.5u l=36.5u
+* low Ron in the integrating path
+xsi_n cp sintr out vss sg13_hv_nmos w=4u l=0.45u
+xsi_p cp sintbr out vdd sg13_hv_pmos w=8u l=0.45u
+
+* precharge: cp to vpre while rst and pre
+* series NMOS; vpre near 0.8 V
+xsp1 cp rst pm vss sg13_hv_nmos w=2u l=0.45u
+xsp2 pm pre vpre vss sg13_hv_nmos w=2u l=0.45u
+* divide vref to 0.8 V at 0.83 uA
+xrpt vref vpre vss rppd w=0.5u l=692u
+xrpb vpre vss vss rppd w=0.5u l=1846u
+* decouple vpre; small for quick recovery
+xcpre vpre vss cap_cmim w=36.5u l=36.5u
+
+* wire load estimates
+* wire load estimate
+cw_det det vss 10f
+* wire load estimate
+cw_ga ga vss 5f
+* wire load estimate
+cw_gb gb vss 5f
+* wire load estimate
+cw_fa fa vss 5f
+* wire load estimate
+cw_fb fb vss 5f
+* wire load estimate
+cw_xa xa vss 5f
+* wire load estimate
+cw_out out vss 10f
+.ends ctia
