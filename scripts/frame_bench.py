@@ -71,15 +71,15 @@ def cell_includes(netlist):
 
 
 def static_trim(code, high):
-    """Trim sources that rise with the supply to one code."""
-    return [f"vb{bit} b{bit}_src 0 pwl(0 0 10u {high * ((code >> bit) & 1):g})" for bit in range(6)]
+    """Trim sources that hold one code from the start."""
+    return [f"vb{bit} b{bit}_src 0 {high * ((code >> bit) & 1):g}" for bit in range(6)]
 
 
 def swept_trim(high, first=50e-6, step=6.25e-6, edge=5e-9):
     """Trim sources that step through codes 0 to 63, one step a code from first on."""
     sources = []
     for bit in range(6):
-        points = ["0 0", "10u 0"]
+        points = ["0 0"]
         level = 0
         for code in range(64):
             wanted = (code >> bit) & 1

@@ -46,6 +46,9 @@ XDAC b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half_h half_hb trimp trimn 
 XCAL force sense det_far det cal_h cal_hb vdd vss cal_switch
 
 * Wire load estimate
+* vref runs to the CTIA, the CDS, the comparator and the trim DAC, the
+* longest analog route of the channel.
+CWREF vref vss 100f
 CWDET det vss 30f
 CWFAR det_far vss 30f
 CWSENSE sense vss 20f

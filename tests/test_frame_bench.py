@@ -65,8 +65,8 @@ def test_garbled_figure_fails():
 
 def test_static_trim_puts_the_msb_on_b5():
     sources = frame_bench.static_trim(0b100001, 1.2)
-    assert sources[0].endswith("pwl(0 0 10u 1.2)") and sources[5].endswith("pwl(0 0 10u 1.2)")
-    assert sources[1].endswith("pwl(0 0 10u 0)") and sources[4].endswith("pwl(0 0 10u 0)")
+    assert sources[0].endswith(" 1.2") and sources[5].endswith(" 1.2")
+    assert sources[1].endswith(" 0") and sources[4].endswith(" 0")
 
 
 def test_swept_trim_steps_the_lsb_every_code():

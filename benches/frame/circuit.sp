@@ -18,12 +18,14 @@ vclk clk_src 0 pulse(0 {vddl} 12.5u 5n 5n 12.495u 25u)
 rclk clk_src clk 500
 
 * Drive the frame controls
+* The controls hold their levels from the start, as the logic's outputs do
+* while the supplies ramp.
 vhalf half_src 0 0
 vcal cal_src 0 0
-vrst rst_src 0 pwl(0 0 10u {vddl} {release} {vddl} {release + 5n} 0)
-vpre pre_src 0 pwl(0 0 10u {vddl} {release} {vddl} {release + 5n} 0)
-vtrack track_src 0 pwl(0 0 10u {vddl} {release + 800u} {vddl} {release + 800.005u} 0)
-vclamp clamp_src 0 pwl(0 0 10u {vddl} {release} {vddl} {release + 5n} 0)
+vrst rst_src 0 pwl(0 {vddl} {release} {vddl} {release + 5n} 0)
+vpre pre_src 0 pwl(0 {vddl} {release} {vddl} {release + 5n} 0)
+vtrack track_src 0 pwl(0 {vddl} {release + 800u} {vddl} {release + 800.005u} 0)
+vclamp clamp_src 0 pwl(0 {vddl} {release} {vddl} {release + 5n} 0)
 vstrobe strobe_src 0 0
 rhalf half_src half 500
 rcal cal_src cal 500

@@ -19,7 +19,36 @@ control logic on the 1.2 V supply runs the calibration and the 33-period frames.
    bias_gen feeds every block. clkgen makes the chopper phases from clk.
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic of every block, simulated in ngspice 45 with the kit's models, and
+names the run that made it. Corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, small MIM) and
+fast_hot (ff, 3.6 V, 85 °C, large MIM). No block is drawn yet, so no figure comes from an extracted layout, and
+none comes from a model.
+
+| row | limit | typical | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| bias after calibration | ≤ 150 µV | 42.0 µV nominal, 11 to 55 µV over 4 seeds | see CI | see CI | `make startup`, `signoff sim ... startup` |
+| bias before trim (reported) | | 121 µV | | | `make startup` |
+| calibration done | ≤ 350 µs | 322.4 µs | | | `make startup` |
+| bias over ripple phases 0, 90, 180, 270° | moves < 10 µV | 42.04 to 42.47 µV | | | `make ripple-phases` |
+| integrated output at 10 nA against I·T/Cint | ≤ 1 % | FRAME_GAIN | | | `make frame` |
+| integral nonlinearity, 0 to 20 nA | ≤ 0.5 % FS | FRAME_INL | | | `make frame` |
+| noise over one frame, estimate from .noise | ≤ 50 pA | 156 pA, missed | 141.6 pA, missed | 171.1 pA, missed | `make noise` |
+| buffer noise at 1 Hz | | 908 nV/√Hz | 824 nV/√Hz | 996 nV/√Hz | `make noise` |
+| buffer supply rejection at 100 kHz | ≥ 26 dB | 82.1 dB | 83.2 dB | 78.7 dB | `make psrr` |
+| CTIA loop phase margin | ≥ 45° | 71.7° | 70.6° | 72.3° | `make ctia_loop` |
+| buffer loop phase margin | ≥ 45° | 74.9° | 72.3° | 75.8° | `make buffer_loop` |
+| bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs | `make bias_start` |
+| power, both supplies | ≤ 1.1 mW | 0.60 mW | | | `make power` |
+| logic outputs unknown after reset | 0 | 0 | | | `signoff sim ... logic` |
+
+The calibration figures at slow_cold and fast_hot, and the frame figures at those corners, are printed by the
+CI run of `signoff run signoff/channel.toml`. Rows that are not met, and every part that is not built yet,
+stand in `signoff/pending` with their best figure and reason. The noise row is missed because the buffer's
+1/f noise is about ten times its budget, and the buffer's own chopper that the plan calls for is the next step.
+
+![Power-up calibration](doc/startup.png)
 
 ## Fresh machine
 
