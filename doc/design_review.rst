@@ -21,10 +21,13 @@ column says what has been run on the schematic so far. A row that says
    * - P1
      - critical
      - A calibration ramp taken through the detector nulls bias plus dark
-       current and settles at -12.7 mV.
+       current. The plan put the error at -12.7 mV, but 0.76 nA across
+       16.7 kohm is 12.7 uV, which the start-up run shows across the open
+       detector during calibration. The fix stands, since that error would
+       still spend a tenth of the bias budget.
      - In calibration S_far opens and the buffer drives det through R_cal.
      - startup bench, bias row with dark current on
-     - run at typical, see the README
+     - run at typical, 11 to 55 uV over six seeds
    * - P2
      - critical
      - A buffer that follows vref leaves the CTIA's virtual-ground excursion
@@ -40,7 +43,8 @@ column says what has been run on the schematic so far. A row that says
        at least 200 ns after each edge, and the decision and reset fall on
        the falling edge between.
      - make ripple-phases: startup at 0, 90, 180 and 270 degrees of ripple
-     - not run
+     - run at typical without mismatch, bias 42.04 to 42.47 uV. The seed
+       with the largest CTIA offset was not run
    * - R2
      - critical
      - A sign-only six-step SAR stops a whole LSB below the null.
@@ -95,7 +99,8 @@ column says what has been run on the schematic so far. A row that says
      - The synchroniser's own output releases step 1.
      - tests/logic/reset_test.sv with the release phase swept over a period,
        and the startup bench with rst_n 100 ns after a rising edge
-     - run, worst cal_done 322.0 us in Icarus
+     - run, worst cal_done 322.0 us in Icarus and 322.4 us in the start-up
+       run at typical. The release 100 ns before an edge was not run
    * - R10
      - major
      - The CDS gain with its 2 pF load is below the sensitivity budget.

@@ -1,0 +1,107 @@
+Zero-bias readout channel
+=========================
+
+The channel reads one photovoltaic van der Waals infrared detector with no bias across it. A chopper-stabilised
+CTIA integrates the detector current onto a 14 pF cap_cmim for 800 us. A two-stage buffer follows the CTIA's
+virtual ground (det) and forces the detector's far terminal (det_far) through a switch whose drop sits inside the
+buffer's loop, so the detector sees only the buffer's offset. At power-up the channel trims that offset itself
+with a six-step SAR search, and then runs frames of 33 clock periods. A passive switched-capacitor low-pass and a
+CDS stage deliver the frame result on out. All figures here come from the schematic. No block is drawn yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - function
+   * - det
+     - inout
+     - analog
+     - detector terminal on the CTIA input
+   * - det_far
+     - inout
+     - analog
+     - detector far terminal, forced and sensed by the buffer
+   * - vref
+     - input
+     - analog
+     - reference, 1.1 V, through 1 kohm from the chip
+   * - out
+     - output
+     - analog
+     - CDS output, for a 2 pF load
+   * - clk
+     - input
+     - VDDL
+     - 40 kHz chopper clock, 50 % duty
+   * - rst_n
+     - input
+     - VDDL
+     - low until the supplies are valid, and its release starts the calibration
+   * - cal_done, out_valid
+     - output
+     - VDDL
+     - calibration finished, frame result valid
+   * - trim[5:0]
+     - output
+     - VDDL
+     - the calibrated code
+   * - test_load, test_code[5:0]
+     - input
+     - VDDL
+     - load a trim code in place of the search, sampled at a falling clk edge
+   * - vdd, vddl, vss
+     - supply
+     -
+     - 3.3 V (3.0 to 3.6 V), 1.2 V (1.08 to 1.32 V), ground
+
+Operation
+---------
+
+While rst_n is low the channel holds the calibration connection (S_far open, the buffer driving det through
+R_cal), the CTIA and CDS in reset and the middle code 100000. The first rising clk edge after rst_n rises
+releases step 1. Each step lasts two clk periods. The CTIA integrates the buffer's offset across R_cal from
+one rising edge to the next, the comparator reads the CDS output against vref at the second edge, and the
+decision, the next trial code and a half-period reset follow at the falling edge. A half-unit cell subtracts
+half an LSB during the trials and is off in the loaded code, so the search rounds to the nearest code. The low-
+pass is bypassed during calibration, so the comparator sees the whole ramp.
+
+After the sixth decision cal_done rises, S_far closes and frames start at the next rising edge. In the reset
+period the CTIA is reset with Cint precharged to about 0.8 V, out holds the last result with out_valid high
+for the first half, and C1, C2 and out are clamped for the second half. Photocurrent leaving det ramps the
+output up, and out moves from vref by 0.82 of the CTIA output's change over the 800 us of integration.
+
+Performance
+-----------
+
+The table gives the schematic figures of the runs named in the README, at typical unless it says otherwise.
+The CI run of ``signoff run signoff/channel.toml`` prints every row at every corner, and ``signoff/pending``
+lists what is not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - schematic
+   * - bias after calibration
+     - 150 uV
+     - 42.0 uV nominal, 11 to 55 uV over six mismatch seeds
+   * - calibration done after the supply is valid
+     - 350 us
+     - 322.4 us
+   * - noise over one frame, estimate from .noise
+     - 50 pA
+     - 156 pA, not met
+   * - buffer supply rejection at 100 kHz
+     - 26 dB
+     - 82.1 dB
+   * - power, both supplies
+     - 1.1 mW
+     - 0.60 mW
+
+.. image:: startup.png

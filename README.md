@@ -28,7 +28,7 @@ none comes from a model.
 
 | row | limit | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| bias after calibration | ≤ 150 µV | 42.0 µV nominal, 11 to 55 µV over 4 seeds | see CI | see CI | `make startup`, `signoff sim ... startup` |
+| bias after calibration | ≤ 150 µV | 42.0 µV nominal, 11 to 55 µV over six mismatch seeds | see CI | see CI | `make startup`, `signoff sim ... startup` |
 | bias before trim (reported) | | 121 µV | | | `make startup` |
 | calibration done | ≤ 350 µs | 322.4 µs | | | `make startup` |
 | bias over ripple phases 0, 90, 180, 270° | moves < 10 µV | 42.04 to 42.47 µV | | | `make ripple-phases` |
