@@ -115,13 +115,29 @@ def deck(title, body_path, parameters, trim_sources):
     return "\n".join(lines)
 
 
+STEP_LIMITS = ["100n", "90n", "110n"]
+
+
+def with_step_limit(text, limit):
+    """The deck with another limit on the transient's step."""
+    changed, count = re.subn(r"^(tran \S+ \S+ \S+) \S+\s*$", rf"\g<1> {limit}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise FrameError(f"expected one tran line with a step limit, found {count}")
+    return changed
+
+
+STARTED = []
+
+
 def start(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     (folder / ".spiceinit").write_text("".join(f"osdi {osdi / name}\n" for name in OSDI))
     (folder / "run.sp").write_text(text)
     log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    STARTED.append(process)
+    return process
 
 
 def finish(process, folder, names):
@@ -133,16 +149,34 @@ def finish(process, folder, names):
     return read_figures(text, names)
 
 
+def run_with_retries(runs, names):
+    """Wait for each run, and repeat one that stops with another step limit.
+
+    ngspice stops now and then with a step too small during the supply ramp or
+    at a clock edge, at a point that moves with the step limit, so a stopped
+    run is repeated with the next limit before the bench gives up."""
+    results = []
+    for process, folder, text in runs:
+        for attempt, limit in enumerate(STEP_LIMITS):
+            try:
+                results.append(finish(process, folder, names))
+                break
+            except FrameError as error:
+                if attempt == len(STEP_LIMITS) - 1:
+                    raise
+                print(f"frame: {error}; repeating with a {STEP_LIMITS[attempt + 1]}s step limit", flush=True)
+                process = start(folder, with_step_limit(text, STEP_LIMITS[attempt + 1]))
+    return results
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     high = float(os.environ["SIGNOFF_VDDL"])
     try:
         print("frame: sweeping the trim code with the CTIA in reset", flush=True)
         search_folder = folder / "search"
-        process = start(search_folder, deck("Frame trim search", ROOT / "benches" / "frame" / "search.sp", {},
-                                            swept_trim(high)))
-        if process.wait() != 0:
-            raise FrameError(f"ngspice failed in {search_folder}")
+        text = deck("Frame trim search", ROOT / "benches" / "frame" / "search.sp", {}, swept_trim(high))
+        run_with_retries([(start(search_folder, text), search_folder, text)], [])
         code, biases = read_sweep((search_folder / "run.log").read_text())
         print(f"frame: trim code {code}, bias {biases[code] * 1e6:.1f} uV", flush=True)
 
@@ -152,11 +186,15 @@ def main():
             run_folder = folder / f"frame_{current * 1e9:02.0f}na"
             text = deck("Frame run", ROOT / "benches" / "frame" / "run.sp", {"iphoto": current},
                         static_trim(code, high))
-            runs.append((start(run_folder, text), run_folder))
+            runs.append((start(run_folder, text), run_folder, text))
         names = ["frame_out", "frame_ramp", "frame_cint", "frame_far_offset"]
-        results = [finish(process, run_folder, names) for process, run_folder in runs]
+        results = run_with_retries(runs, names)
     except FrameError as error:
         print(f"frame: {error}", file=sys.stderr)
+        # End the runs still going, so a failed bench leaves nothing behind.
+        for process in STARTED:
+            if process.poll() is None:
+                process.kill()
         return 1
 
     for current, result in zip(CURRENTS_A, results):

@@ -117,3 +117,15 @@ def test_empty_netlist_fails(tmp_path):
     netlist.write_text("* nothing here\n")
     with pytest.raises(frame_bench.FrameError):
         frame_bench.cell_includes(netlist)
+
+
+def test_step_limit_replaces_only_the_tran_limit():
+    text = "* title\ntran 20n 870u 0 100n\nmeas tran x avg v(out) from=1u to=2u\n"
+    changed = frame_bench.with_step_limit(text, "90n")
+    assert "tran 20n 870u 0 90n\n" in changed
+    assert "from=1u to=2u" in changed
+
+
+def test_deck_without_a_tran_limit_fails():
+    with pytest.raises(frame_bench.FrameError):
+        frame_bench.with_step_limit("* title\ntran 20n 870u\n", "90n")
