@@ -34,7 +34,7 @@ column says what has been run on the schematic so far. A row that says
        across the detector, a gain loss that grows near the rails.
      - The buffer follows det at all times.
      - frame bench, inl and integrates rows
-     - run at typical, see the README
+     - run in CI at the three corners, see the README
    * - R1
      - critical
      - A window from a rising to a falling edge samples opposite chopper
@@ -63,7 +63,7 @@ column says what has been run on the schematic so far. A row that says
      - S_far outside the buffer loop drops 10 uV at 10 nA.
      - Force and sense, with the sense switch carrying no current.
      - frame bench, gain error and V(det_far) - V(det) at 20 nA
-     - run at typical, see the README
+     - run in CI at the three corners, see the README
    * - R5
      - critical
      - The buffer's unchopped 1/f noise sits across the detector.
@@ -113,7 +113,7 @@ column says what has been run on the schematic so far. A row that says
      - DAC groups are single wide devices, and each bench's CPU time is
        recorded.
      - one full signoff run with its CPU seconds per bench in the README
-     - see the README
+     - run, about 60 minutes on 8 cores, over the 30-minute aim
    * - C1
      - major
      - A residual bias of either sign moves the dark ramp, so both signs

@@ -100,3 +100,14 @@ the fix that stands in the sources now.
        100 ns step limit.
      - An inverter chain with a long first stage replaces the Schmitt
        trigger.
+   * - frame bench
+     - In the CI run, two of the five typical frames and one at fast_hot and
+       slow_cold stopped with a step too small, at 4.4 us into the supply ramp
+       (node vref) or at a clk edge (node clk).
+     - Not found. The failing point moves, or goes away, with any small change
+       of the deck, such as the step limit, the control levels during the ramp
+       or one more wire load, so it is a convergence failure of the transient
+       and not an element that misbehaves.
+     - Worked round in the frame script, which repeats a stopped run with a
+       step limit of 90 ns and then 110 ns before it fails the bench. The
+       cause stays open.

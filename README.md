@@ -28,23 +28,23 @@ none comes from a model.
 
 | row | limit | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| bias after calibration | ≤ 150 µV | 42.0 µV nominal, 11 to 55 µV over six mismatch seeds | see CI | see CI | `make startup`, `signoff sim ... startup` |
-| bias before trim (reported) | | 121 µV | | | `make startup` |
-| calibration done | ≤ 350 µs | 322.4 µs | | | `make startup` |
-| bias over ripple phases 0, 90, 180, 270° | moves < 10 µV | 42.04 to 42.47 µV | | | `make ripple-phases` |
+| bias after calibration, six mismatch seeds | ≤ 150 µV | 11.5 to 55.2 µV | 9.9 to 62.7 µV | 3.8 to 38.0 µV | CI run of `signoff run` |
+| bias before trim, reported, six seeds | | 6 to 625 µV | 15 to 621 µV | 13 to 586 µV | CI run of `signoff run` |
+| calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs | CI run of `signoff run` |
+| bias over ripple phases 0, 90, 180, 270°, no mismatch | moves < 10 µV | 42.04 to 42.47 µV | | | `make ripple-phases` |
 | integrated output at 10 nA against I·T/Cint | ≤ 1 % | FRAME_GAIN | | | `make frame` |
 | integral nonlinearity, 0 to 20 nA | ≤ 0.5 % FS | FRAME_INL | | | `make frame` |
-| noise over one frame, estimate from .noise | ≤ 50 pA | 156 pA, missed | 141.6 pA, missed | 171.1 pA, missed | `make noise` |
-| buffer noise at 1 Hz | | 908 nV/√Hz | 824 nV/√Hz | 996 nV/√Hz | `make noise` |
-| buffer supply rejection at 100 kHz | ≥ 26 dB | 82.1 dB | 83.2 dB | 78.7 dB | `make psrr` |
-| CTIA loop phase margin | ≥ 45° | 71.7° | 70.6° | 72.3° | `make ctia_loop` |
-| buffer loop phase margin | ≥ 45° | 74.9° | 72.3° | 75.8° | `make buffer_loop` |
-| bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs | `make bias_start` |
-| power, both supplies | ≤ 1.1 mW | 0.60 mW | | | `make power` |
-| logic outputs unknown after reset | 0 | 0 | | | `signoff sim ... logic` |
+| noise over one frame, estimate from .noise | ≤ 50 pA | 156 pA, missed | 141.6 pA, missed | 171.1 pA, missed | CI run of `signoff run` |
+| buffer noise at 1 Hz | | 908 nV/√Hz | 824 nV/√Hz | 996 nV/√Hz | CI run of `signoff run` |
+| buffer supply rejection at 100 kHz | ≥ 26 dB | 82.1 dB | 83.2 dB | 78.7 dB | CI run of `signoff run` |
+| CTIA loop phase margin | ≥ 45° | 71.7° | 70.6° | 72.3° | CI run of `signoff run` |
+| buffer loop phase margin | ≥ 45° | 74.9° | 72.3° | 75.8° | CI run of `signoff run` |
+| bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs | CI run of `signoff run` |
+| power, both supplies | ≤ 1.1 mW | 0.60 mW | | | CI run of `signoff run` |
+| logic outputs unknown after reset | 0 | 0 | | | CI run of `signoff run` |
 
-The calibration figures at slow_cold and fast_hot, and the frame figures at those corners, are printed by the
-CI run of `signoff run signoff/channel.toml`. Rows that are not met, and every part that is not built yet,
+The CI run is `.ci/run` on a clean clone of this commit, which runs `signoff run signoff/channel.toml` whole.
+The other runs are the make targets named, at the corners given. Rows that are not met, and every part that is not built yet,
 stand in `signoff/pending` with their best figure and reason. The noise row is missed because the buffer's
 1/f noise is about ten times its budget, and the buffer's own chopper that the plan calls for is the next step.
 
@@ -91,4 +91,11 @@ Run the tests:
 | `make gmid` | the gm/ID tables at the three corners |
 | `make ci` | `.ci/run` |
 
-CPU_TABLE
+## CPU time
+
+The table gives the CPU seconds of each bench in the CI run, read from its ngspice processes every 5 s, so a
+figure can be up to 5 s short for each run. The frame bench's figure includes the repeated runs of its frames.
+The bias_start and logic benches took less than 5 s a run. The whole run took about 60 minutes on 8 cores,
+over the 30 minutes that CI aims at, and would take about 3 hours on 2 cores.
+
+CPU_TABLE_BODY
