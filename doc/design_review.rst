@@ -63,7 +63,8 @@ column says what has been run on the schematic so far. A row that says
      - S_far outside the buffer loop drops 10 uV at 10 nA.
      - Force and sense, with the sense switch carrying no current.
      - frame bench, gain error and V(det_far) - V(det) at 20 nA
-     - run in CI at the three corners, see the README
+     - run in CI at the three corners, gain error at most 0.032 % and
+       V(det_far) - V(det) moving by 0.2 uV from 0 to 20 nA
    * - R5
      - critical
      - The buffer's unchopped 1/f noise sits across the detector.
@@ -113,7 +114,7 @@ column says what has been run on the schematic so far. A row that says
      - DAC groups are single wide devices, and each bench's CPU time is
        recorded.
      - one full signoff run with its CPU seconds per bench in the README
-     - run, about 60 minutes on 8 cores, over the 30-minute aim
+     - run, 71 minutes on 8 cores, over the 30-minute aim
    * - C1
      - major
      - A residual bias of either sign moves the dark ramp, so both signs

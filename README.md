@@ -32,8 +32,9 @@ none comes from a model.
 | bias before trim, reported, six seeds | | 6 to 625 µV | 15 to 621 µV | 13 to 586 µV | CI run of `signoff run` |
 | calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs | CI run of `signoff run` |
 | bias over ripple phases 0, 90, 180, 270°, no mismatch | moves < 10 µV | 42.04 to 42.47 µV | | | `make ripple-phases` |
-| integrated output at 10 nA against I·T/Cint | ≤ 1 % | FRAME_GAIN | | | `make frame` |
-| integral nonlinearity, 0 to 20 nA | ≤ 0.5 % FS | FRAME_INL | | | `make frame` |
+| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.0022 % | 0.032 % | 0.0036 % | CI run of `signoff run` |
+| integral nonlinearity, 0 to 20 nA | ≤ 0.5 % FS | 0.205 % | 0.134 % | 0.204 % | CI run of `signoff run` |
+| V(det_far) − V(det) at 20 nA, residual bias | | 42.6 µV | −45.6 µV | −0.8 µV | CI run of `signoff run` |
 | noise over one frame, estimate from .noise | ≤ 50 pA | 156 pA, missed | 141.6 pA, missed | 171.1 pA, missed | CI run of `signoff run` |
 | buffer noise at 1 Hz | | 908 nV/√Hz | 824 nV/√Hz | 996 nV/√Hz | CI run of `signoff run` |
 | buffer supply rejection at 100 kHz | ≥ 26 dB | 82.1 dB | 83.2 dB | 78.7 dB | CI run of `signoff run` |
@@ -95,7 +96,18 @@ Run the tests:
 
 The table gives the CPU seconds of each bench in the CI run, read from its ngspice processes every 5 s, so a
 figure can be up to 5 s short for each run. The frame bench's figure includes the repeated runs of its frames.
-The bias_start and logic benches took less than 5 s a run. The whole run took about 60 minutes on 8 cores,
-over the 30 minutes that CI aims at, and would take about 3 hours on 2 cores.
+The bias_start and logic benches took less than 5 s a run. The whole run took 71 minutes on 8 cores,
+over the 30 minutes that CI aims at, and would take about 3.4 hours on 2 cores.
 
-CPU_TABLE_BODY
+| bench | runs | typical | slow_cold | fast_hot | total |
+|---|---|---|---|---|---|
+| startup | 18 | 2455 | 3735 | 2300 | 8490 |
+| frame | 3 | 4279 | 6377 | 4542 | 15198 |
+| noise | 3 | 10 | 11 | 10 | 31 |
+| psrr | 3 | 4 | 5 | 6 | 15 |
+| power | 1 | 123 |  |  | 123 |
+| ctia_loop | 3 | 68 | 122 | 61 | 251 |
+| buffer_loop | 3 | 13 | 9 | 7 | 29 |
+| bias_start | 3 | under 5 | under 5 | under 5 | under 15 |
+| logic | 1 | under 5 | | | under 5 |
+| all | | | | | 24137 |
