@@ -3,15 +3,23 @@ Channel noise over one frame
 * from benches/ss_slice.inc (bias_gen, ctia, buffer tracking through cal_switch in frame mode,
 * trim_dac at code 100000 through level_up), not channel_core. The LPF and CDS are left out:
 * scripts/noise_figure.py adds their sampled kT/C and the CDS frame weighting; the CTIA output
-* carries the LPF sampling cap (10 pF cap_cmim, its load in ph1). The choppers stand still
-* (ph1), so the CTIA's own 1/f noise is counted unchopped. The detector resistor is noiseless,
-* since its own noise is excluded. AC bench: no supply ripple.
+* carries the LPF sampling cap (10 pF cap_cmim, its load in ph1). The choppers of the CTIA and
+* the buffer stand still (ph1). The detector resistor is noiseless, since its own noise is
+* excluded. AC bench: no supply ripple.
+* Chopped devices: those between an input chopper and its output chopper, listed in the
+* control section's chopped_ctia and chopped_buffer variables and written to
+* chopped_devices.txt. The script holds their flicker at its 40 kHz density and fails if one of
+* them has no contribution.
+*   ctia:   xs.xctia.xm1a xm1b (input pair), xmn1a xmn1b (NMOS sinks), xmp1a xmp1b (PMOS sources)
+*   buffer: xs.xbuf.xm1a xm1b (input pair), xmn1a xmn1b (NMOS sinks), xmp1a xmp1b (PMOS sources)
+* The buffer's second stage, the trim DAC and the cascodes are outside the choppers.
 * Bench-only aids (R7): a noiseless 1e15 H inductor with a source from out to det closes the DC
 * path across Cint (resonance near 1 mHz, below the band; out = det + 0.4 V); a second one holds
 * det at DC from vhold, set by secant steps until it carries under 2 nA, so the operating point
 * is the free one. Both are open in the band. Nodesets start the op.
-* Writes in the run folder: operating_point.txt, channel_transfer.txt, channel_noise.txt,
-* buffer_noise.txt (read by scripts/noise_figure.py).
+* Writes in the run folder: operating_point.txt, chopped_devices.txt, channel_transfer.txt,
+* channel_contributions.txt (every source of every device, a header naming each column) and
+* buffer_noise.txt, read by scripts/noise_figure.py.
 .include $ROOT/benches/ss_slice.inc
 .nodeset v(det)=1.1 v(det_far)=1.1 v(force)=1.1 v(xs.sense)=1.1 v(integrator)=1.5
 + v(xs.xctia.xb)={vdd} v(xs.xctia.x)=0 v(xs.xctia.xd)=0 v(xs.xctia.sint)={vdd} v(xs.xctia.sint_b)=0
@@ -47,6 +55,12 @@ lhold hsrc det 1e15
 
 .control
 set num_threads=1
+
+* Name the chopped devices
+set chopped_ctia = ( xs.xctia.xm1a xs.xctia.xm1b xs.xctia.xmn1a xs.xctia.xmn1b xs.xctia.xmp1a xs.xctia.xmp1b )
+set chopped_buffer = ( xs.xbuf.xm1a xs.xbuf.xm1b xs.xbuf.xmn1a xs.xbuf.xmn1b xs.xbuf.xmp1a xs.xbuf.xmp1b )
+echo noise: chopped devices $chopped_ctia $chopped_buffer
+echo $chopped_ctia $chopped_buffer > chopped_devices.txt
 
 * Null the hold
 set va0 = 1.1
@@ -92,11 +106,16 @@ if op_ok gt 0
   ac dec 20 0.1 10meg
   let transfer = mag(v(integrator))
   wrdata channel_transfer.txt transfer
-  * Take the output noise
-  noise v(integrator) iphoto dec 20 0.1 10meg
+  * Take the output noise of every source
+  noise v(integrator) iphoto dec 20 0.1 10meg 1
   * the spectrum plot comes just before the integrated one
   setplot previous
-  wrdata channel_noise.txt onoise_spectrum
+  * Write the names in a header and the frequency once
+  set wr_vecnames
+  set wr_singlescale
+  wrdata channel_contributions.txt all
+  unset wr_vecnames
+  unset wr_singlescale
   * Take the noise across the detector
   noise v(det_far, det) iphoto dec 20 0.1 10meg
   setplot previous

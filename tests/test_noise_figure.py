@@ -1,83 +1,147 @@
-"""Tests of the frame noise script."""
+"""Tests of the frame noise estimate."""
 
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from scripts import noise_figure
 
-KT = noise_figure.BOLTZMANN * 300.15
+CASES = Path(__file__).resolve().parent / "cases" / "noise"
+KT_300 = noise_figure.BOLTZMANN * 300.0
 R_DET = 16.7e3
+FRAME_S = 800e-6
 
 
-def write_pairs(path, frequency, *columns):
-    rows = []
-    for values in zip(frequency, *columns):
-        row = []
-        for value in values[1:]:
-            row += [values[0], value]
-        rows.append(row)
-    np.savetxt(path, np.array(rows))
+def case(tmp_path, name):
+    """Copy a case folder so that a test can replace one of its files."""
+    folder = tmp_path / name
+    shutil.copytree(CASES / name, folder)
+    return folder
 
 
-def integrator_transfer(frequency, cint=14e-12):
-    return 1.0 / (2 * math.pi * frequency * cint)
+def figures(output):
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in output.splitlines() if " = " in line)}
 
 
-def detector_case(folder, scale=1.0):
-    frequency = np.logspace(-1, 7, 161)
-    transfer = integrator_transfer(frequency)
-    density = scale * math.sqrt(4 * KT / R_DET) * transfer
-    write_pairs(folder / "channel_noise.txt", frequency, density)
-    write_pairs(folder / "channel_transfer.txt", frequency, transfer)
-    write_pairs(folder / "buffer_noise.txt", frequency, 12e-9 * np.sqrt(1 + 1000 / frequency))
-    write_pairs(folder / "operating_point.txt", [1, 2], [0.2e-3, 0.2e-3], [0, 0])
-    return frequency, density, transfer
+def read_case(name):
+    folder = CASES / name
+    frequency, columns = noise_figure.read_contributions(folder / "channel_contributions.txt")
+    _, devices = noise_figure.group_devices(columns)
+    _, (transfer,) = noise_figure.read_columns(folder / "channel_transfer.txt", 1)
+    return frequency, devices, transfer
 
 
-def test_detector_noise_alone_gives_its_own_frame_noise(tmp_path):
-    frequency, density, transfer = detector_case(tmp_path)
-    result = noise_figure.frame_current_noise(frequency, density, transfer)
-    expected = math.sqrt(4 * KT / R_DET) / math.sqrt(2 * 800e-6)
-    assert expected == pytest.approx(24.9e-12, rel=0.01)
-    assert result == pytest.approx(expected, rel=0.02)
+def direct_frame_noise(input_psd, low=0.1, high=1e7, points=2_000_001):
+    """Integrate an input PSD function against the exact sinc^2 on a dense log grid."""
+    frequency = np.logspace(math.log10(low), math.log10(high), points)
+    argument = np.pi * frequency * FRAME_S
+    weight = (np.sin(argument) / argument) ** 2
+    return math.sqrt(np.trapezoid(input_psd(frequency) * weight, frequency))
 
 
-def test_doubled_density_doubles_the_figure(tmp_path):
-    frequency, density, transfer = detector_case(tmp_path)
-    single = noise_figure.frame_current_noise(frequency, density, transfer)
-    double = noise_figure.frame_current_noise(frequency, 2 * density, transfer)
-    assert double == pytest.approx(2 * single, rel=1e-6)
+def test_chopped_source_gives_its_40khz_density_over_the_frame():
+    frequency, devices, transfer = read_case("chopped_flicker")
+    chopped = {"xs.xamp.xm1.nsg13_hv_pmos"}
+    result = noise_figure.frame_estimate(frequency, devices, transfer, chopped)
+    white = 4.5e-9 / R_DET / math.sqrt(2 * FRAME_S)
+    assert white == pytest.approx(6.7e-12, rel=0.01)
+    assert result["chopped"] == pytest.approx(6.7e-12, rel=0.02)
+    assert result["unchopped"] < 1e-15
+    assert result["circuit"] == pytest.approx(result["chopped"], rel=1e-6)
 
 
-def test_longer_frame_averages_white_noise_down(tmp_path):
-    frequency, density, transfer = detector_case(tmp_path)
+def test_unchopped_source_keeps_its_spectrum():
+    frequency, devices, transfer = read_case("chopped_flicker")
+    result = noise_figure.frame_estimate(frequency, devices, transfer, set())
+    expected = direct_frame_noise(lambda f: (4.5e-9 / R_DET) ** 2 * 40e3 / f)
+    assert result["unchopped"] == pytest.approx(expected, rel=0.02)
+    assert result["chopped"] < 1e-15
+    assert result["unchopped"] > 20 * 6.7e-12
+
+
+def test_detector_thermal_noise_gives_24_9_pa():
+    frequency, devices, transfer = read_case("detector_thermal")
+    expected = math.sqrt(4 * KT_300 / R_DET) / math.sqrt(2 * FRAME_S)
+    assert expected == pytest.approx(24.9e-12, rel=0.005)
+    for chopped in (set(), {"xs.xamp.xm1.nsg13_hv_pmos"}):
+        result = noise_figure.frame_estimate(frequency, devices, transfer, chopped)
+        assert result["circuit"] == pytest.approx(expected, rel=0.02)
+        assert result["devices"]["xs.xdet.nr1"] == pytest.approx(expected, rel=0.02)
+
+
+def test_chopping_leaves_thermal_and_gate_sources_alone():
+    frequency = np.array([400.0, 4e3, 40e3, 400e3])
+    sources = {"flicker": np.full(4, 4.0), "idid": np.full(4, 1.0), "igig": np.full(4, 0.5)}
+    chopped = noise_figure.device_power(frequency, sources, chopped=True)
+    still = noise_figure.device_power(frequency, sources, chopped=False)
+    np.testing.assert_allclose(chopped, [1.54, 1.9, 5.5, 5.5])
+    np.testing.assert_allclose(still, [5.5, 5.5, 5.5, 5.5])
+
+
+def test_chopped_flicker_weight_is_f_over_40khz_below_40khz():
+    weight = noise_figure.chopped_flicker_weight(np.array([1.0, 4e3, 40e3, 1e6]))
+    np.testing.assert_allclose(weight, [2.5e-5, 0.1, 1.0, 1.0])
+
+
+def test_resistor_sources_with_spaces_group_under_their_device():
+    _, devices, _ = read_case("detector_thermal")
+    assert sorted(devices) == ["xs.xamp.xm1.nsg13_hv_pmos", "xs.xdet.nr1"]
+    assert sorted(devices["xs.xdet.nr1"]) == ["body 1/f noise", "body thermal noise"]
+    assert sorted(devices["xs.xamp.xm1.nsg13_hv_pmos"]) == ["flicker", "idid"]
+
+
+def test_flicker_listed_twice_adds_both_powers():
+    columns = [
+        ("onoise_n.xs.xm.nmos", np.array([5.0, 5.0])),
+        ("onoise_n.xs.xm.nmos_flicker", np.array([3.0, 0.0])),
+        ("onoise_n.xs.xm.nmos_flicker", np.array([0.0, 3.0])),
+        ("onoise_n.xs.xm.nmos_idid", np.array([4.0, 4.0])),
+        ("onoise_spectrum", np.array([5.0, 5.0])),
+    ]
+    _, devices = noise_figure.group_devices(columns)
+    np.testing.assert_allclose(devices["xs.xm.nmos"]["flicker"], [9.0, 9.0])
+
+
+def test_largest_contributors_in_both_orders():
+    assert noise_figure.largest({"a": 1.0, "b": 2.0}, 1) == [("b", 2.0)]
+    assert noise_figure.largest({"a": 2.0, "b": 1.0}, 1) == [("a", 2.0)]
+    assert [path for path, _ in noise_figure.largest({"a": 1.0, "b": 3.0, "c": 2.0})] == ["b", "c", "a"]
+
+
+def test_longer_frame_averages_white_noise_down():
+    frequency, devices, transfer = read_case("detector_thermal")
+    density = np.sqrt(devices["xs.xdet.nr1"]["body thermal noise"])
     short = noise_figure.frame_current_noise(frequency, density, transfer, frame_s=800e-6)
     long = noise_figure.frame_current_noise(frequency, density, transfer, frame_s=3200e-6)
     assert long == pytest.approx(short / 2, rel=0.02)
 
 
-def test_flicker_noise_is_weighted_by_the_frame(tmp_path):
-    frequency = np.logspace(-1, 7, 161)
-    transfer = integrator_transfer(frequency)
-    corner = 1e3
-    white = math.sqrt(4 * KT / R_DET)
-    density = white * np.sqrt(1 + corner / frequency) * transfer
-    white_only = noise_figure.frame_current_noise(frequency, white * transfer, transfer)
-    with_flicker = noise_figure.frame_current_noise(frequency, density, transfer)
-    assert with_flicker > 1.3 * white_only
-
-
-def test_main_prints_figures(tmp_path, capsys):
-    detector_case(tmp_path)
-    assert noise_figure.main(["--folder", str(tmp_path)]) == 0
+def test_main_prints_the_chopped_case(capsys):
+    assert noise_figure.main(["--folder", str(CASES / "chopped_flicker")]) == 0
     output = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
-    assert float(figures["circuit_pa"]) == pytest.approx(24.9, rel=0.02)
-    assert float(figures["input_pa"]) > float(figures["circuit_pa"])
-    assert float(figures["buffer_1hz_nv"]) == pytest.approx(12 * math.sqrt(1001), rel=0.01)
-    assert float(figures["buffer_100hz_nv"]) == pytest.approx(12 * math.sqrt(11), rel=0.01)
+    values = figures(output)
+    assert "estimate from .noise with the choppers standing still" in output
+    assert "chopped xs.xamp.xm1 as xs.xamp.xm1.nsg13_hv_pmos" in output
+    assert values["chopped_pa"] == pytest.approx(6.7, rel=0.02)
+    assert values["unchopped_pa"] < 1e-3
+    assert values["input_pa"] == pytest.approx(math.hypot(values["circuit_pa"], values["ktc_pa"]), rel=1e-3)
+    assert values["buffer_1hz_nv"] == pytest.approx(12 * math.sqrt(1001), rel=0.01)
+    assert values["buffer_1khz_nv"] == pytest.approx(12 * math.sqrt(2), rel=0.01)
+
+
+def test_main_prints_the_detector_case(capsys):
+    assert noise_figure.main(["--folder", str(CASES / "detector_thermal")]) == 0
+    output = capsys.readouterr().out
+    values = figures(output)
+    assert values["unchopped_pa"] == pytest.approx(24.9, rel=0.02)
+    assert values["input_pa"] > values["circuit_pa"]
+    # the detector leads the list of contributors
+    contributors = [line.split()[1] for line in output.splitlines() if line.startswith("noise:   ")]
+    assert contributors[0] == "xs.xdet.nr1"
 
 
 def test_ktc_term_matches_its_formula():
@@ -89,31 +153,58 @@ def test_ktc_term_matches_its_formula():
     assert result < 1e-12
 
 
-def test_missing_input_fails(tmp_path):
-    detector_case(tmp_path)
-    (tmp_path / "channel_transfer.txt").unlink()
-    assert noise_figure.main(["--folder", str(tmp_path)]) == 1
+@pytest.mark.parametrize("variant", ["missing_column", "garbled_value", "short_row", "not_finite",
+                                     "falling_frequency"])
+def test_faulty_contributions_fail(tmp_path, variant, capsys):
+    folder = case(tmp_path, "chopped_flicker")
+    shutil.copy(CASES / "variants" / f"{variant}.txt", folder / "channel_contributions.txt")
+    assert noise_figure.main(["--folder", str(folder)]) == 1
+    assert "input_pa" not in capsys.readouterr().out
 
 
-def test_garbled_input_fails(tmp_path):
-    detector_case(tmp_path)
-    (tmp_path / "channel_noise.txt").write_text("frequency density\n1 two\n")
-    assert noise_figure.main(["--folder", str(tmp_path)]) == 1
+def test_chopped_device_absent_from_the_file_fails(tmp_path, capsys):
+    folder = case(tmp_path, "chopped_flicker")
+    shutil.copy(CASES / "variants" / "absent_chopped.txt", folder / "chopped_devices.txt")
+    assert noise_figure.main(["--folder", str(folder)]) == 1
+    assert "xs.xamp.xm2 has no contribution" in capsys.readouterr().err
+
+
+def test_chopped_device_without_flicker_fails():
+    _, devices, _ = read_case("detector_thermal")
+    assert noise_figure.match_chopped(["xs.xdet"], devices) == {"xs.xdet": ["xs.xdet.nr1"]}
+    del devices["xs.xdet.nr1"]["body 1/f noise"]
+    with pytest.raises(noise_figure.NoiseInputError, match="no flicker source"):
+        noise_figure.match_chopped(["xs.xdet"], devices)
+
+
+@pytest.mark.parametrize("name", ["channel_contributions.txt", "channel_transfer.txt", "buffer_noise.txt",
+                                  "operating_point.txt", "chopped_devices.txt"])
+def test_missing_input_fails(tmp_path, name):
+    folder = case(tmp_path, "chopped_flicker")
+    (folder / name).unlink()
+    assert noise_figure.main(["--folder", str(folder)]) == 1
+
+
+def test_empty_chopped_list_fails(tmp_path):
+    folder = case(tmp_path, "chopped_flicker")
+    (folder / "chopped_devices.txt").write_text("\n")
+    assert noise_figure.main(["--folder", str(folder)]) == 1
+
+
+def test_garbled_transfer_fails(tmp_path):
+    folder = case(tmp_path, "chopped_flicker")
+    (folder / "channel_transfer.txt").write_text("frequency transfer\n1 two\n")
+    assert noise_figure.main(["--folder", str(folder)]) == 1
 
 
 def test_railed_operating_point_fails(tmp_path):
-    detector_case(tmp_path)
-    write_pairs(tmp_path / "operating_point.txt", [1, 2], [0.2e-3, 0.2e-3], [1, 1])
-    assert noise_figure.main(["--folder", str(tmp_path)]) == 1
+    folder = case(tmp_path, "chopped_flicker")
+    (folder / "operating_point.txt").write_text("1 0.2e-3 1 1\n2 0.2e-3 2 1\n")
+    assert noise_figure.main(["--folder", str(folder)]) == 1
 
 
-def test_det_away_from_vref_fails(tmp_path):
-    detector_case(tmp_path)
-    write_pairs(tmp_path / "operating_point.txt", [1, 2], [6e-3, 6e-3], [0, 0])
-    assert noise_figure.main(["--folder", str(tmp_path)]) == 1
-
-
-def test_negative_det_error_fails_too(tmp_path):
-    detector_case(tmp_path)
-    write_pairs(tmp_path / "operating_point.txt", [1, 2], [-6e-3, -6e-3], [0, 0])
-    assert noise_figure.main(["--folder", str(tmp_path)]) == 1
+@pytest.mark.parametrize("det_error", ["6e-3", "-6e-3"])
+def test_det_away_from_vref_fails(tmp_path, det_error):
+    folder = case(tmp_path, "chopped_flicker")
+    (folder / "operating_point.txt").write_text(f"1 {det_error} 1 0\n2 {det_error} 2 0\n")
+    assert noise_figure.main(["--folder", str(folder)]) == 1
