@@ -3,12 +3,14 @@
 * driving det_far through cal_switch in frame mode (cal low through level_up), trim_dac at code
 * 100000 through level_up, all control lines from bench sources through 500 ohm; vref 1.1 V
 * through 1 kohm. Detector 6.1 pF || 16.7 kohm between det and det_far; CTIA output loaded by
-* the LPF sampling cap (10 pF cap_cmim, its load in ph1). Chopper static, ph1 high (straight).
+* the LPF sampling cap (10 pF cap_cmim, its load in ph1). The choppers stand still in each state
+* in turn, ph1 high (straight) then ph2 high (crossed), through the slice's state parameter.
 * Two identical slices at the same operating point. xa is the closed loop. In xb the CTIA's vref
 * port follows det's AC (DC from xa's vref), so its OTA sees no differential signal while every
 * passive load, the buffer and its loop stay: the loop with its controlled source killed.
 * Blackman at det (shorting det kills the loop): Z_closed = Z_open/(1+T), so T = Zb/Za - 1.
-* pm_deg is the lowest of the CTIA output at 1.5, 0.4 and 2.55 V. AC bench: no supply ripple.
+* pm_deg is the lowest of both states at the CTIA output of 1.5, 0.4 and 2.55 V. AC bench: no
+* supply ripple.
 * Bench-only aids (R7): per slice a noiseless 1e15 H inductor with a source from out to det closes
 * the DC path across Cint (out = det + vos); a second one holds det at DC from vhold, set by secant
 * steps until it carries under 2 nA, so the operating point is the free one. Both are open at
@@ -69,6 +71,10 @@ set okall = 1
 set pmmin = 1000
 set gnmin = 1000
 set nocross = 0
+foreach state 1 2
+* hold the chopper state
+alterparam ss_slice state = $state
+reset
 foreach vo 1.5 0.4 2.55
   let vos_v = $vo - 1.1
   alter vosa dc = vos_v
@@ -118,7 +124,9 @@ foreach vo 1.5 0.4 2.55
   let sat_n = (v(xa.xctia.fa) gt 0.1) & (v(outa) - v(xa.xctia.fb) gt 0.12) & (v(xa.xctia.xa) - v(xa.xctia.fa) gt 0.12)
   let sat_p = (vd - v(xa.xctia.ya) gt 0.1) & (v(xa.xctia.yb) - v(outa) gt 0.12) & (v(xa.xctia.ya) - v(xa.xctia.xa) gt 0.12)
   let sat_t = (vd - v(xa.xctia.tail) gt 0.18) & (v(xa.xctia.tail) - v(xa.xctia.da) gt 0.2)
-  let op_here = (vdet_err lt 5m) & (abs(v(detb) - v(deta)) lt 5m) & (ih lt 4n) & sat_n & sat_p & sat_t & (abs(v(outa) - $vo) lt 0.02)
+  * the slice holds the wanted state
+  let phase_ok = ((v(xa.ph1) gt vd/2) & (v(xa.ph2) lt vd/2) & ($state eq 1)) | ((v(xa.ph2) gt vd/2) & (v(xa.ph1) lt vd/2) & ($state eq 2))
+  let op_here = phase_ok & (vdet_err lt 5m) & (abs(v(detb) - v(deta)) lt 5m) & (ih lt 4n) & sat_n & sat_p & sat_t & (abs(v(outa) - $vo) lt 0.02)
   let bias_uv = (v(dfara) - v(deta)) * 1e6
   let ih_na = ih * 1e9
   set oph = "$&op_here"
@@ -180,11 +188,12 @@ foreach vo 1.5 0.4 2.55
   set tmx = "$&tmax"
   set pmh = "$&pm_here"
   set ugh = "$&ugf_here"
-  echo "out $vo V: op $oph, det-vref $err V, bias $bia uV, hold $ihs nA, OTA gain $gh dB, max T $tmx, pm $pmh deg, ugf $ugh Hz"
+  echo "state $state, out $vo V: op $oph, det-vref $err V, bias $bia uV, hold $ihs nA, OTA gain $gh dB, max T $tmx, pm $pmh deg, ugf $ugh Hz"
   if $vo = 1.5
     set ugmid = "$ugh"
     set pmmid = "$pmh"
   end
+end
 end
 echo "op_ok = $okall"
 if $okall = 1

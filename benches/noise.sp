@@ -11,7 +11,8 @@ Channel noise over one frame
 * chopped_devices.txt. The script holds their flicker at its 40 kHz density and fails if one of
 * them has no contribution.
 *   ctia:   xs.xctia.xm1a xm1b (input pair), xmn1a xmn1b (NMOS sinks), xmp1a xmp1b (PMOS sources)
-*   buffer: xs.xbuf.xm1a xm1b (input pair), xmn1a xmn1b (NMOS sinks), xmp1a xmp1b (PMOS sources)
+*   buffer: xs.xbuf.xm1a xm1b (input pair), xmn1a xmn1b xmn1as xmn1bs (stacked NMOS sinks),
+*           xmp1a xmp1b (PMOS sources)
 * The buffer's second stage, the trim DAC and the cascodes are outside the choppers.
 * Bench-only aids (R7): a noiseless 1e15 H inductor with a source from out to det closes the DC
 * path across Cint (resonance near 1 mHz, below the band; out = det + 0.4 V); a second one holds
@@ -58,7 +59,7 @@ set num_threads=1
 
 * Name the chopped devices
 set chopped_ctia = ( xs.xctia.xm1a xs.xctia.xm1b xs.xctia.xmn1a xs.xctia.xmn1b xs.xctia.xmp1a xs.xctia.xmp1b )
-set chopped_buffer = ( xs.xbuf.xm1a xs.xbuf.xm1b xs.xbuf.xmn1a xs.xbuf.xmn1b xs.xbuf.xmp1a xs.xbuf.xmp1b )
+set chopped_buffer = ( xs.xbuf.xm1a xs.xbuf.xm1b xs.xbuf.xmn1a xs.xbuf.xmn1b xs.xbuf.xmn1as xs.xbuf.xmn1bs xs.xbuf.xmp1a xs.xbuf.xmp1b )
 echo noise: chopped devices $chopped_ctia $chopped_buffer
 echo $chopped_ctia $chopped_buffer > chopped_devices.txt
 

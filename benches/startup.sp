@@ -1,62 +1,20 @@
 Channel start-up and calibration
 * The whole channel with its logic, from a 10 us supply ramp, through the
-* power-up calibration, to 100 us of dark frames. The supplies are valid at
+* power-up calibration, to one chopper period of dark frames. The supplies are valid at
 * 10 us and rst_n rises at 20 us, 100 ns after a rising clk edge, which is the
 * slowest release phase. The 1 MHz ripple is locked to clk, at the phase that
 * ripple_phase gives in degrees.
 
-.include $ROOT/spice/channel_core.spice
-.include $ROOT/spice/channel.spice
-.param ripple_phase=0
-.param ripple_degrees={ripple_phase}
-.param ripple_delay={0.9u + ripple_degrees / 360 * 1u}
-
-* Ramp the supplies, ripple on vdd
-vsupply vdd_ramp 0 pwl(0 0 10u {vdd})
-vripple vdd vdd_ramp pulse(-0.025 0.025 {ripple_delay} 10n 10n 490n 1u)
-vlogic vddl 0 pwl(0 0 10u {vddl})
-
-* Feed vref, clk and rst_n through their source impedances
-* clk falls at 7.4 us and rises at 19.9 us, then every 25 us.
-vrefsrc vref_src 0 pwl(0 0 10u 1.1)
-rref vref_src vref 1k
-vclk clk_src 0 pulse({vddl} 0 7.4u 5n 5n 12.495u 25u)
-rclk clk_src clk 500
-vreset reset_src 0 pwl(0 0 20u 0 20.005u {vddl})
-rreset reset_src rst_n 500
-rtestload test_load 0 500
-rtest0 test_code0 0 500
-rtest1 test_code1 0 500
-rtest2 test_code2 0 500
-rtest3 test_code3 0 500
-rtest4 test_code4 0 500
-rtest5 test_code5 0 500
-
-* Model the detector, dark
-rdet det_far det 16.7k
-cdet det_far det 6.1p
-idark det det_far 0.76n
-
-* Load the outputs with the next stages
-xload out 0 cap_cmim w=36.5u l=36.5u
-cdone cal_done 0 10f
-cvalid out_valid 0 10f
-ctrim0 trim0 0 10f
-ctrim1 trim1 0 10f
-ctrim2 trim2 0 10f
-ctrim3 trim3 0 10f
-ctrim4 trim4 0 10f
-ctrim5 trim5 0 10f
-
-XCHAN det det_far vref out clk rst_n cal_done out_valid trim0 trim1 trim2 trim3 trim4 trim5
-+ test_load test_code0 test_code1 test_code2 test_code3 test_code4 test_code5 vdd vddl 0 channel
+.include $ROOT/benches/startup_circuit.inc
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(det) v(det_far) v(xchan.xcore.force) v(cal_done) v(vddl) v(out) v(xchan.integrator)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xchan.xcore.cmp)
-tran 20n 440u 0 100n
+save v(xchan.ctia_rst) v(xchan.strobe)
+tran 20n 362u 0 100n
+rusage totcputime
 
 * Time the calibration
 let threshold = v(vddl)[length(time) - 1] / 2
@@ -65,14 +23,28 @@ let cal_done_us = done_at * 1e6 - 10
 print cal_done_us
 
 * Take the bias before trim across R_cal in step 1
+* The logic's own timing gives the window: step 1 runs from the CTIA's first
+* release to the first strobe, one whole chopper period, whatever the phase of
+* the rst_n release.
 let across_cal = v(xchan.xcore.force) - v(det)
-meas tran before avg across_cal from=44.95u to=69.85u
+meas tran step_start when v(xchan.ctia_rst)=$&threshold fall=1
+meas tran step_end when v(xchan.strobe)=$&threshold rise=1
+let step_us = (step_end - step_start) * 1e6
+echo "startup: step 1 from $&step_start to $&step_end s"
+let window_from = step_start + 20n
+let window_to = step_end - 20n
+meas tran before avg across_cal from=$&window_from to=$&window_to
 let bias_before_uv = abs(before) * 1e6
-print bias_before_uv
+* Print nothing unless the window is one period, so the row has no value
+if abs(step_us - 25) lt 0.5
+  print bias_before_uv
+else
+  echo "startup: step 1 lasts $&step_us us, not one chopper period"
+end
 
-* Average the bias over 100 us of dark frames
+* Average the bias over one whole chopper period of dark frames
 let from_time = done_at + 2u
-let to_time = from_time + 100u
+let to_time = from_time + 25u
 let across_detector = v(det_far) - v(det)
 meas tran after avg across_detector from=$&from_time to=$&to_time
 let bias_uv = abs(after) * 1e6

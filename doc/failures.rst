@@ -100,14 +100,81 @@ the fix that stands in the sources now.
        100 ns step limit.
      - An inverter chain with a long first stage replaces the Schmitt
        trigger.
+   * - ctia, buffer
+     - Every frame run, and the CTIA alone on its clkgen, stopped with a step
+       too small (node vref) at a chopper flip when reltol was 3e-4, and the
+       frame bench repeated its runs with other step limits to get past it.
+     - In clkgen's non-overlap gap every switch of the folding-node and
+       cascode-source choppers was off. The folded cascode then had no
+       current path, its folding and cascode nodes floated, and its bias
+       collapsed at each flip. Node vref is only the first node that
+       ngspice lists as unconverged.
+     - Those two choppers now make before they break: each side is switched
+       by the complement of the other phase, so in the gap all their
+       switches conduct. Only the input chopper breaks before it makes. The
+       CTIA alone runs 200 us with reltol 3e-4, and the frame bench has no
+       repeats.
+   * - ctia
+     - With the choppers held still, the CTIA alone stopped with a step too
+       small at the release of reset when reltol was 3e-4.
+     - The reset switch's injection dummies have drain and source on det.
+       Without the two dummies the run goes through, so a PSP device with
+       its drain shorted to its source is the likely cause.
+     - The dummies are gone. The reset switch's channel charge is about
+       1 fC, 43 uV on the CTIA output and under 1 uV of bias after
+       calibration. With the chopped buffer the whole channel stopped the
+       same way at 2.7 us of the supply ramp even at reltol 1e-4, and runs
+       through without them.
+   * - channel
+     - The whole channel with its logic still stops with reltol 3e-4, at
+       2.7 us of the supply ramp or at the first chopper flip (7.7 us).
+       ngspice's debug output shows node vref as NaN.
+     - A NaN from a device model. Replacing every rppd by an ideal resistor
+       of the same value lets the run through, but no single rppd or group of
+       them does, and the stop moves with each change, as a Newton iterate
+       that a model without voltage limiting sends out of range would.
+     - Open. The startup_reltol run keeps the case, and signoff/pending lists
+       it. The binding benches run at reltol 1e-4.
    * - frame bench
-     - In the CI run, two of the five typical frames and one at fast_hot and
-       slow_cold stopped with a step too small, at 4.4 us into the supply ramp
-       (node vref) or at a clk edge (node clk).
-     - Not found. The failing point moves, or goes away, with any small change
-       of the deck, such as the step limit, the control levels during the ramp
-       or one more wire load, so it is a convergence failure of the transient
-       and not an element that misbehaves.
-     - Worked round in the frame script, which repeats a stopped run with a
-       step limit of 90 ns and then 110 ns before it fails the bench. The
-       cause stays open.
+     - With the default sparse solver replaced by KLU, the operating point at
+       the start of the supply ramp failed and the run stopped at 2.9 us.
+     - Not found. The same deck runs with the default solver.
+     - The frame bench keeps the default solver.
+   * - lpf
+     - A 20 nA frame followed by a dark one read the dark frame 14 % of full
+       scale low (finding Q6).
+     - The low-pass moves 74 % of the way each period, and the CTIA's reset
+       lasts one period, so the hold capacitor still held part of the bright
+       frame when the CDS clamp opened.
+     - A second pair of bypass switches holds both series paths closed while
+       the CDS is clamped, so the low-pass sits at the CTIA's reset level when
+       the clamp opens.
+   * - noise script
+     - The first cut's frame noise read 156 pA at typical.
+     - Split by source, the first-cut buffer's NMOS mirror gave 99 pA a device
+       and its pair 48 pA, all unchopped flicker.
+     - The chopped buffer brings the estimate to 22.6 pA.
+   * - noise script
+     - Asking ngspice for a PSP flicker source by name returned only one of its
+       two copies.
+     - PSP lists its flicker source twice under one name.
+     - The bench writes the whole plot, and the script adds the powers of
+       columns of the same name.
+   * - trim_dac
+     - The reference loop's operating point failed at slow_cold.
+     - A PMOS-input OTA could not drive the follower's gate above
+       fb + |Vtp|, which left the pair in triode.
+     - An NMOS-input OTA with a PMOS mirror leaves about 0.9 V of headroom.
+   * - trim_dac
+     - With the chopped buffer the LSB was 64.7 uV, its steps ran from 51 to
+       71 uV, and the half step was 0.66 LSB.
+     - The unit was 1/80 of the reference current against a gm1 of 0.44 mS,
+       and groups built of fingers of different widths carried different
+       currents per width.
+     - A 252-unit reference diode and 1 um by 8 um unit fingers everywhere,
+       with the half cell as two units in series, give 19.9 to 20.9 uV.
+   * - trim_dac bench
+     - A run took 10 minutes and misread the half-low and half-high levels.
+     - Each operating point went through gmin stepping, and an ngspice range
+       v[a,b] is contiguous, not a stride.
+     - One DC sweep of a level source, with the two halves split in a loop.

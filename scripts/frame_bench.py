@@ -1,4 +1,4 @@
-"""Frame bench: trim search, five frames in parallel, linearity and gain."""
+"""Frame bench: five frames in parallel at the middle trim code, linearity and gain."""
 
 import math
 import os
@@ -70,60 +70,14 @@ def cell_includes(netlist):
     return includes
 
 
-def static_trim(code, high):
-    """Trim sources that hold one code from the start."""
-    return [f"vb{bit} b{bit}_src 0 {high * ((code >> bit) & 1):g}" for bit in range(6)]
-
-
-def swept_trim(high, first=50e-6, step=6.25e-6, edge=5e-9):
-    """Trim sources that step through codes 0 to 63, one step a code from first on."""
-    sources = []
-    for bit in range(6):
-        points = ["0 0"]
-        level = 0
-        for code in range(64):
-            wanted = (code >> bit) & 1
-            if wanted != level:
-                time = first + code * step
-                points += [f"{time:.9g} {high * level:g}", f"{time + edge:.9g} {high * wanted:g}"]
-                level = wanted
-        sources.append(f"vb{bit} b{bit}_src 0 pwl({' '.join(points)})")
-    return sources
-
-
-def read_sweep(text):
-    """The code of least |bias| from the sweep's 'search CODE BIAS' lines."""
-    found = re.findall(r"^search (\d+) (\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 64 or [int(code) for code, _ in found] != list(range(64)):
-        raise FrameError(f"the sweep printed {len(found)} of 64 codes")
-    try:
-        biases = [float(value) for _, value in found]
-    except ValueError as error:
-        raise FrameError(f"a sweep value is not a number: {error}") from error
-    if not all(math.isfinite(value) for value in biases):
-        raise FrameError("a sweep value is not finite")
-    return min(range(64), key=lambda code: abs(biases[code])), biases
-
-
-def deck(title, body_path, parameters, trim_sources):
+def deck(title, body_path, parameters):
     header = os.environ["SIGNOFF_HEADER"]
     lines = [title, f".include {header}", *cell_includes(os.environ["SIGNOFF_NETLIST"]),
-             f".include {ROOT / 'spice' / 'channel_core.spice'}",
-             (ROOT / "benches" / "frame" / "circuit.sp").read_text(), *trim_sources]
+             (ROOT / "benches" / "frame" / "circuit.sp").read_text(), body_path.read_text()]
+    # The last definition of a parameter holds, so these follow the body's defaults.
     lines += [f".param {name}={value}" for name, value in parameters.items()]
-    lines += [body_path.read_text(), ".end", ""]
+    lines += [".end", ""]
     return "\n".join(lines)
-
-
-STEP_LIMITS = ["100n", "90n", "110n"]
-
-
-def with_step_limit(text, limit):
-    """The deck with another limit on the transient's step."""
-    changed, count = re.subn(r"^(tran \S+ \S+ \S+) \S+\s*$", rf"\g<1> {limit}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise FrameError(f"expected one tran line with a step limit, found {count}")
-    return changed
 
 
 STARTED = []
@@ -149,46 +103,17 @@ def finish(process, folder, names):
     return read_figures(text, names)
 
 
-def run_with_retries(runs, names):
-    """Wait for each run, and repeat one that stops with another step limit.
-
-    ngspice stops now and then with a step too small during the supply ramp or
-    at a clock edge, at a point that moves with the step limit, so a stopped
-    run is repeated with the next limit before the bench gives up."""
-    results = []
-    for process, folder, text in runs:
-        for attempt, limit in enumerate(STEP_LIMITS):
-            try:
-                results.append(finish(process, folder, names))
-                break
-            except FrameError as error:
-                if attempt == len(STEP_LIMITS) - 1:
-                    raise
-                print(f"frame: {error}; repeating with a {STEP_LIMITS[attempt + 1]}s step limit", flush=True)
-                process = start(folder, with_step_limit(text, STEP_LIMITS[attempt + 1]))
-    return results
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    high = float(os.environ["SIGNOFF_VDDL"])
+    names = ["frame_out", "frame_ramp", "frame_cint", "frame_far_offset"]
     try:
-        print("frame: sweeping the trim code with the CTIA in reset", flush=True)
-        search_folder = folder / "search"
-        text = deck("Frame trim search", ROOT / "benches" / "frame" / "search.sp", {}, swept_trim(high))
-        run_with_retries([(start(search_folder, text), search_folder, text)], [])
-        code, biases = read_sweep((search_folder / "run.log").read_text())
-        print(f"frame: trim code {code}, bias {biases[code] * 1e6:.1f} uV", flush=True)
-
-        print("frame: running five frames in parallel", flush=True)
+        print("frame: running five frames in parallel at code 100000", flush=True)
         runs = []
         for current in CURRENTS_A:
             run_folder = folder / f"frame_{current * 1e9:02.0f}na"
-            text = deck("Frame run", ROOT / "benches" / "frame" / "run.sp", {"iphoto": current},
-                        static_trim(code, high))
-            runs.append((start(run_folder, text), run_folder, text))
-        names = ["frame_out", "frame_ramp", "frame_cint", "frame_far_offset"]
-        results = run_with_retries(runs, names)
+            text = deck("Frame run", ROOT / "benches" / "frame" / "run.sp", {"iphoto": current})
+            runs.append((start(run_folder, text), run_folder))
+        results = [finish(process, run_folder, names) for process, run_folder in runs]
     except FrameError as error:
         print(f"frame: {error}", file=sys.stderr)
         # End the runs still going, so a failed bench leaves nothing behind.
@@ -203,10 +128,9 @@ def main():
     outputs = [result["frame_out"] for result in results]
     ramps = [result["frame_ramp"] for result in results]
     cint = results[CURRENTS_A.index(GAIN_CURRENT_A)]["frame_cint"]
-    print(f"trim_code = {code}")
-    print(f"search_bias_uv = {abs(biases[code]) * 1e6:.3f}")
     print(f"cint_pf = {cint * 1e12:.4f}")
     print(f"far_offset_20na_uv = {results[-1]['frame_far_offset'] * 1e6:.3f}")
+    print(f"ramp_inl_pct = {inl_percent(CURRENTS_A, ramps):.4f}")
     print(f"inl_pct = {inl_percent(CURRENTS_A, outputs):.4f}")
     print(f"gain_error_pct = {gain_error_percent(ramps[2], ramps[0], GAIN_CURRENT_A, WINDOW_S, cint):.4f}")
     return 0

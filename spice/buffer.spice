@@ -1,34 +1,124 @@
-* Two-stage Miller buffer
-* Follower of det: inp = det, inm = sense, out = force. PMOS input pair in its own well,
-* low-voltage cascoded NMOS mirror, NMOS common-source second stage, Miller cap with a
-* nulling resistor. The trim DAC injects at the cascode sources: trimp on the diode side
-* (current in raises out - inp), trimn on the output side (current in lowers out - inp).
-* Currents: ib 5 uA, cascode bias 2.5 uA, pair 2 x 20 uA, second stage 40 uA.
-.subckt buffer inp inm out trimp trimn ib vdd vss
-* take ib into a diode; gm/ID 8, L 2 for mirror accuracy
-XMPB ib ib vdd vdd sg13_hv_pmos w=14u l=2u ng=2
-* mirror tail 8x ib = 40 uA
-XMPT tail ib vdd vdd sg13_hv_pmos w=112u l=2u ng=16
-* set pair 0.012 mm2; larger Cgs on sense costs phase margin; well tied to tail
-XM1 d1 inp tail tail sg13_hv_pmos w=1000u l=6u ng=20
-XM2 d2 inm tail tail sg13_hv_pmos w=1000u l=6u ng=20
-* cascode mirror for first-stage gain with the 16.7 kohm load
-XM3C d2 vcn trimp vss sg13_hv_nmos w=16u l=1u ng=2
-XM4C d1 vcn trimn vss sg13_hv_nmos w=16u l=1u ng=2
-* mirror pair current; gm/ID 5, L 8 for low 1/f and low gm
-XM3 trimp d2 vss vss sg13_hv_nmos w=22u l=8u ng=2
-XM4 trimn d2 vss vss sg13_hv_nmos w=22u l=8u ng=2
-* bias cascode gates; 2.5 uA into a long diode, about Vgs + 0.35 V
-XMPC vcn ib vdd vdd sg13_hv_pmos w=7u l=2u
-XMNC vcn vcn vss vss sg13_hv_nmos w=0.95u l=8u
-* drive output; gm/ID 10 for the second pole; cascode gain keeps systematic offset small
-XM6 out d1 vss vss sg13_hv_nmos w=48u l=2u ng=6
-* source second stage 8x ib = 40 uA
-XMP7 out ib vdd vdd sg13_hv_pmos w=112u l=2u ng=16
-* compensate with Miller cap and nulling resistor
-XRZ out cz vss rppd w=1u l=28u
-XCC cz d1 cap_cmim w=80u l=80u
+* Chopped two-stage Miller buffer
+* Follower of det: inp = det, inm = sense, out = force. The first stage is a PMOS-input folded
+* cascode chopped at the input gates, at the folding nodes (pair and sink drains to the NMOS
+* cascode sources) and at the PMOS cascode current sources, like the CTIA's OTA. The second stage
+* is an unchopped PMOS common source with an NMOS current-source load, a Miller capacitor and a
+* nulling resistor. Its PMOS runs at the current per W/L of the first stage's PMOS current
+* sources, so at their V_SG, and the first stage balances with its output at its own mirror's
+* diode level.
+* ph1 high: straight (inp on the output-side gate gb). ph2 high: crossed. The input chopper
+* breaks before it makes, as the CTIA's. Unlike the CTIA's, the folding-node and cascode-source
+* choppers make before they break: each side is switched by the complement of the other phase,
+* so in clkgen's non-overlap gap all their switches conduct and no drain floats.
+* The trim DAC's currents enter the NMOS cascode sources on the unchopped side of the folding-node
+* chopper: trimp on the diode side (current in raises out - inp), trimn on the output side (current
+* in lowers out - inp). Trim LSB per side = I_unit / gm1.
+* Currents: ib 5 uA, tail 47.5 uA, sinks 2 x 28.75 uA, cascodes 2 x 5 uA, second stage 40 uA,
+* bias branches 5 + 2.5 + 2.5 uA: 112.5 uA from vdd with the ib diode (23 x ib).
+.subckt buffer inp inm out trimp trimn ib ph1 ph1_b ph2 ph2_b vdd vss
+
+* bias from ib (5 uA sink)
+* take ib into a diode; gm/ID 8, L 2
+xmb1 ib ib vdd vdd sg13_hv_pmos w=14u l=2u ng=2
+* mirror 5 uA for nbias
+xmb2 nbias ib vdd vdd sg13_hv_pmos w=14u l=2u ng=2
+* set sink gate; a stack like the sinks, at 5 uA
+xmb3a nbias nbias nb1 vss sg13_hv_nmos w=4.7u l=10u
+xmb3b nb1 nbias vss vss sg13_hv_nmos w=4.7u l=10u
+* mirror 2.5 uA for ncasc
+xmb4 ncasc ib vdd vdd sg13_hv_pmos w=7u l=2u
+* copy cascode density; Vgs of mn2
+xmb5 ncasc ncasc nx vss sg13_hv_nmos w=5u l=1u
+* set the folding nodes one long-device Vgs up, about 1.1 V
+xmb6 nx nx vss vss sg13_hv_nmos w=2.35u l=10u
+* sink 2.5 uA for pcasc
+xmb7a pcasc nbias nb7 vss sg13_hv_nmos w=2.35u l=10u
+xmb7b nb7 nbias vss vss sg13_hv_nmos w=2.35u l=10u
+* set PMOS cascode sources 0.3 to 0.45 V below vdd; triode device
+xmb8 px pcasc vdd vdd sg13_hv_pmos w=1.1u l=2u
+* copy PMOS cascode density
+xmb9 pcasc pcasc px vdd sg13_hv_pmos w=10u l=1u
+
+* input chopper (before the gates)
+* Ron in series with a gate adds its thermal noise to the input: NMOS near 300 ohm at 1.1 V
+* (the PMOS half is weak there, its well at vdd)
+xsi1n inp ph1 gb vss sg13_hv_nmos w=8u l=0.45u
+xsi1p inp ph1_b gb vdd sg13_hv_pmos w=8u l=0.45u
+xsi2n inm ph1 ga vss sg13_hv_nmos w=8u l=0.45u
+xsi2p inm ph1_b ga vdd sg13_hv_pmos w=8u l=0.45u
+xsi3n inp ph2 ga vss sg13_hv_nmos w=8u l=0.45u
+xsi3p inp ph2_b ga vdd sg13_hv_pmos w=8u l=0.45u
+xsi4n inm ph2 gb vss sg13_hv_nmos w=8u l=0.45u
+xsi4p inm ph2_b gb vdd sg13_hv_pmos w=8u l=0.45u
+
+* input pair and tail
+* tail 47.5 uA, 9.5x ib diode
+xmt tail ib vdd vdd sg13_hv_pmos w=133u l=2u ng=19
+* gm/ID near 19 at 24 uA for white noise; 3600 um2 for Vt, L 3u for the kit's 3 nm dL mismatch
+xm1a da ga tail tail sg13_hv_pmos w=1200u l=3u ng=120
+xm1b db gb tail tail sg13_hv_pmos w=1200u l=3u ng=120
+
+* NMOS sinks (28.75 uA)
+* Their offset against gm1 falls as 1/L; two L 10u devices in series (the models' longest)
+* act as L 20u. gm/ID near 4 for low noise.
+xmn1a da nbias sa vss sg13_hv_nmos w=27u l=10u ng=3
+xmn1as sa nbias vss vss sg13_hv_nmos w=27u l=10u ng=3
+xmn1b db nbias sb vss sg13_hv_nmos w=27u l=10u ng=3
+xmn1bs sb nbias vss vss sg13_hv_nmos w=27u l=10u ng=3
+
+* folding-node chopper
+* make before break, so the pair and sink drains never float
+* carry the 5 uA cascode current; low Ron
+xsf1 da ph2_b trimp vss sg13_hv_nmos w=4u l=0.45u
+xsf2 db ph2_b trimn vss sg13_hv_nmos w=4u l=0.45u
+xsf3 da ph1_b trimn vss sg13_hv_nmos w=4u l=0.45u
+xsf4 db ph1_b trimp vss sg13_hv_nmos w=4u l=0.45u
+
+* NMOS cascodes (5 uA)
+* gm/ID 14; L 1u for gain
+xmn2a xa ncasc trimp vss sg13_hv_nmos w=10u l=1u ng=2
+xmn2b o1 ncasc trimn vss sg13_hv_nmos w=10u l=1u ng=2
+
+* PMOS cascodes (5 uA)
+* gm/ID 12; L 1u for gain
+xmp2a xa pcasc ya vdd sg13_hv_pmos w=20u l=1u ng=2
+xmp2b o1 pcasc yb vdd sg13_hv_pmos w=20u l=1u ng=2
+
+* cascode current-source chopper
+* make before break, as the folding-node chopper
+* pass 5 uA near vdd; PMOS only
+xst1 ta ph2 ya vdd sg13_hv_pmos w=8u l=0.45u
+xst2 tb ph2 yb vdd sg13_hv_pmos w=8u l=0.45u
+xst3 ta ph1 yb vdd sg13_hv_pmos w=8u l=0.45u
+xst4 tb ph1 ya vdd sg13_hv_pmos w=8u l=0.45u
+
+* PMOS current sources (mirror, gate at xa)
+* gm/ID 10 at 5 uA; L 3u for offset; the second stage copies this density (I per W/L)
+xmp1a ta xa vdd vdd sg13_hv_pmos w=36u l=3u ng=4
+xmp1b tb xa vdd vdd sg13_hv_pmos w=36u l=3u ng=4
+
+* second stage
+* drive out; 8x mp1's W/L at 8x its current, so o1 balances at xa; L 2u for speed
+xm6 out o1 vdd vdd sg13_hv_pmos w=192u l=2u ng=32
+* sink 40 uA; 8x the nbias stack
+xmn3 out nbias sn3 vss sg13_hv_nmos w=37.6u l=10u ng=4
+xmn3s sn3 nbias vss vss sg13_hv_nmos w=37.6u l=10u ng=4
+
+* compensation
+* move the zero to the left half-plane near the output pole; 5 kohm, about 2/gm6
+xrz out cz vss rppd w=1u l=19.2u
+* set GBW near gm1/(2 pi Cc), 10 pF; PSRR at 100 kHz follows GBW
+xcc o1 cz cap_cmim w=81.6u l=81.6u
+
+* wire load estimates
 * wire load estimate
-C1 d1 vss 10f
-C2 tail vss 10f
+cw_o1 o1 vss 10f
+* wire load estimate
+cw_tail tail vss 10f
+* wire load estimate
+cw_fa trimp vss 5f
+* wire load estimate
+cw_fb trimn vss 5f
+* wire load estimate
+cw_xa xa vss 5f
 .ends buffer

@@ -34,14 +34,14 @@ XCTIA det vref integrator ib_ctia ph1 ph1_b ph2 ph2_b rst_h rst_hb pre_h pre_hb 
 * Filter and double-sample the output
 * The transfer phase (ph2, clk low) spans the rising clk edge, so that
 * both CDS samples read a settled hold capacitor.
-XLPF integrator lpf_out ph1 ph1_b ph2 ph2_b cal_h cal_hb vdd vss lpf
+XLPF integrator lpf_out ph1 ph1_b ph2 ph2_b cal_h cal_hb clamp_h clamp_hb vdd vss lpf
 XCDS lpf_out out vref track_h track_hb clamp_h clamp_hb vdd vss cds
 
 * Compare the CDS output with vref
 XCMP out vref strobe_h cmp ib_cmp vdd vddl vss comparator
 
 * Hold the detector's far terminal at det
-XBUF det sense force trimp trimn ib_buf vdd vss buffer
+XBUF det sense force trimp trimn ib_buf ph1 ph1_b ph2 ph2_b vdd vss buffer
 XDAC b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half_h half_hb trimp trimn vref ib_dac vdd vss trim_dac
 XCAL force sense det_far det cal_h cal_hb vdd vss cal_switch
 

@@ -1,6 +1,10 @@
 * Chopper clock generator
-* clk (VDDL) -> own level shifter to 3.3 V -> rppd/cap_cmim RC delay -> inverter chain ->
-* cross-coupled NOR non-overlap with RC delays -> ph1, ph1_b, ph2, ph2_b.
+* clk (VDDL) -> own level shifter to 3.3 V -> two like rising-edge delays, one on each side of
+* the shifter -> NOR latch -> cross-coupled NOR non-overlap with RC delays -> ph1, ph1_b, ph2,
+* ph2_b. Each delay charges a cap_cmim through an rppd while its side is high and discharges it
+* at once when the other side rises, so the flips after the rising and the falling clk edge both
+* come from a rising RC edge through the same devices and share one delay. The latch sets on the
+* delayed rising edge of clk and resets on that of its complement.
 * ph1 high (straight) while the delayed clk is high; ph2 high (crossed) while it is low.
 .subckt clkgen clk ph1 ph1_b ph2 ph2_b vdd vddl vss
 
@@ -16,30 +20,48 @@ xls_n2 ls clkb vss vss sg13_hv_nmos w=4u l=0.45u
 * cross-couple weakly; long PMOS
 xls_p1 lsb ls vdd vdd sg13_hv_pmos w=0.5u l=2u
 xls_p2 ls lsb vdd vdd sg13_hv_pmos w=0.5u l=2u
-* buffer shifter output (ls follows clk)
+* buffer both shifter outputs alike (lsd follows clk, lsbd its complement)
 xb1_n lsi ls vss vss sg13_hv_nmos w=1u l=0.45u
 xb1_p lsi ls vdd vdd sg13_hv_pmos w=2u l=0.45u
 xb2_n lsd lsi vss vss sg13_hv_nmos w=1u l=0.45u
 xb2_p lsd lsi vdd vdd sg13_hv_pmos w=2u l=0.45u
+xb3_n lsbi lsb vss vss sg13_hv_nmos w=1u l=0.45u
+xb3_p lsbi lsb vdd vdd sg13_hv_pmos w=2u l=0.45u
+xb4_n lsbd lsbi vss vss sg13_hv_nmos w=1u l=0.45u
+xb4_p lsbd lsbi vdd vdd sg13_hv_pmos w=2u l=0.45u
 
-* RC delay, about 0.5 us
+* rising-edge delay of clk, about 0.3 us
 * set tau near 0.5 us with 2 pF
-xrd lsd rc vss rppd w=0.5u l=480u
-xcd rc vss cap_cmim w=36.5u l=36.5u
+xrea lsd rca vss rppd w=0.5u l=480u
+xcea rca vss cap_cmim w=36.5u l=36.5u
+* discharge at once when the complement rises
+xqa_n rca lsbd vss vss sg13_hv_nmos w=1u l=0.45u
+* square the RC edge; long L limits crossing current
+xsa1_n sqa rca vss vss sg13_hv_nmos w=0.5u l=2u
+xsa1_p sqa rca vdd vdd sg13_hv_pmos w=1u l=2u
+* restore polarity (ra rises one delay after clk)
+xsa2_n ra sqa vss vss sg13_hv_nmos w=1u l=0.45u
+xsa2_p ra sqa vdd vdd sg13_hv_pmos w=2u l=0.45u
 
-* square the RC edge
-* square slow edge; long L limits crossing current
-xs1_n sq rc vss vss sg13_hv_nmos w=0.5u l=2u
-xs1_p sq rc vdd vdd sg13_hv_pmos w=1u l=2u
-* sharpen edge
-xs2_n sqb sq vss vss sg13_hv_nmos w=0.5u l=0.45u
-xs2_p sqb sq vdd vdd sg13_hv_pmos w=1u l=0.45u
-* invert again (sdb is inverted rc)
-xs3_n sdb sqb vss vss sg13_hv_nmos w=1u l=0.45u
-xs3_p sdb sqb vdd vdd sg13_hv_pmos w=2u l=0.45u
-* restore polarity (sd follows clk, delayed)
-xi1_n sd sdb vss vss sg13_hv_nmos w=1u l=0.45u
-xi1_p sd sdb vdd vdd sg13_hv_pmos w=2u l=0.45u
+* rising-edge delay of the complement, the same devices
+xreb lsbd rcb vss rppd w=0.5u l=480u
+xceb rcb vss cap_cmim w=36.5u l=36.5u
+xqb_n rcb lsd vss vss sg13_hv_nmos w=1u l=0.45u
+xsb1_n sqb rcb vss vss sg13_hv_nmos w=0.5u l=2u
+xsb1_p sqb rcb vdd vdd sg13_hv_pmos w=1u l=2u
+xsb2_n rb sqb vss vss sg13_hv_nmos w=1u l=0.45u
+xsb2_p rb sqb vdd vdd sg13_hv_pmos w=2u l=0.45u
+
+* latch: sd = nor(rb, sdb), sdb = nor(ra, sd)
+* set sd on ra, reset on rb; ra and rb never overlap
+xla_p1 nla1 rb vdd vdd sg13_hv_pmos w=4u l=0.45u
+xla_p2 sd sdb nla1 vdd sg13_hv_pmos w=4u l=0.45u
+xla_n1 sd rb vss vss sg13_hv_nmos w=1u l=0.45u
+xla_n2 sd sdb vss vss sg13_hv_nmos w=1u l=0.45u
+xlb_p1 nlb1 ra vdd vdd sg13_hv_pmos w=4u l=0.45u
+xlb_p2 sdb sd nlb1 vdd sg13_hv_pmos w=4u l=0.45u
+xlb_n1 sdb ra vss vss sg13_hv_nmos w=1u l=0.45u
+xlb_n2 sdb sd vss vss sg13_hv_nmos w=1u l=0.45u
 
 * non-overlap: a = nor(sdb, bd), b = nor(sd, ad)
 * make a (ph1 side); series PMOS 2x
@@ -74,7 +96,7 @@ xdb2_n bd brc vss vss sg13_hv_nmos w=1u l=0.45u
 xdb2_p bd brc vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * output drivers
-* drive chopper gates; L 1u slows edges to about 10 ns
+* drive chopper gates; L 1u gives 2 to 3 ns edges with the CTIA, buffer and LPF choppers
 xo1_n ph1_b a vss vss sg13_hv_nmos w=1u l=1u
 xo1_p ph1_b a vdd vdd sg13_hv_pmos w=2u l=1u
 xo2_n ph1 ph1_b vss vss sg13_hv_nmos w=1u l=1u
@@ -86,7 +108,9 @@ xo4_p ph2 ph2_b vdd vdd sg13_hv_pmos w=2u l=1u
 
 * wire load estimates
 * wire load estimate
-cw_rc rc vss 10f
+cw_rca rca vss 10f
+* wire load estimate
+cw_rcb rcb vss 10f
 * wire load estimate
 cw_a a vss 5f
 * wire load estimate

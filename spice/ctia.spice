@@ -50,11 +50,15 @@ xmn1a da nbias vss vss sg13_hv_nmos w=108u l=3u ng=6
 xmn1b db nbias vss vss sg13_hv_nmos w=108u l=3u ng=6
 
 * folding-node chopper
+* Make before break: the straight pair is on while ph2 is low and the crossed pair while
+* ph1 is low, so both conduct in the non-overlap gap. A break here leaves the folding and
+* cascode nodes without a current path at every flip; the OTA's bias collapses and the
+* transient stops with a step too small.
 * carry 5 uA difference current; low Ron
-xsf1 da ph1 fa vss sg13_hv_nmos w=4u l=0.45u
-xsf2 db ph1 fb vss sg13_hv_nmos w=4u l=0.45u
-xsf3 da ph2 fb vss sg13_hv_nmos w=4u l=0.45u
-xsf4 db ph2 fa vss sg13_hv_nmos w=4u l=0.45u
+xsf1 da ph2_b fa vss sg13_hv_nmos w=4u l=0.45u
+xsf2 db ph2_b fb vss sg13_hv_nmos w=4u l=0.45u
+xsf3 da ph1_b fb vss sg13_hv_nmos w=4u l=0.45u
+xsf4 db ph1_b fa vss sg13_hv_nmos w=4u l=0.45u
 
 * NMOS cascodes (5 uA)
 * gm/ID 21 for low vdsat; L 2u for gain
@@ -67,11 +71,12 @@ xmp2a xa pcasc ya vdd sg13_hv_pmos w=40u l=1u ng=4
 xmp2b out pcasc yb vdd sg13_hv_pmos w=40u l=1u ng=4
 
 * cascode current-source chopper
+* make before break, as the folding-node chopper
 * pass 5 uA near vdd; PMOS only
-xst1 ta ph1_b ya vdd sg13_hv_pmos w=8u l=0.45u
-xst2 tb ph1_b yb vdd sg13_hv_pmos w=8u l=0.45u
-xst3 ta ph2_b yb vdd sg13_hv_pmos w=8u l=0.45u
-xst4 tb ph2_b ya vdd sg13_hv_pmos w=8u l=0.45u
+xst1 ta ph2 ya vdd sg13_hv_pmos w=8u l=0.45u
+xst2 tb ph2 yb vdd sg13_hv_pmos w=8u l=0.45u
+xst3 ta ph1 yb vdd sg13_hv_pmos w=8u l=0.45u
+xst4 tb ph1 ya vdd sg13_hv_pmos w=8u l=0.45u
 
 * PMOS current sources (mirror, gate at xa)
 * gm/ID 14 for low vdsat; L 2u for ro
@@ -86,9 +91,9 @@ xcint det cp cap_cmim w=96.6u l=96.6u
 * keep small; injection lands on Cint
 xsrn det rst out vss sg13_hv_nmos w=0.6u l=0.45u
 xsrp det rst_b out vdd sg13_hv_pmos w=0.6u l=0.45u
-* cancel injection; half-size dummies
-xsrnd det rst_b det vss sg13_hv_nmos w=0.3u l=0.45u
-xsrpd det rst det vdd sg13_hv_pmos w=0.3u l=0.45u
+* No injection dummies: a dummy with its drain on its source stops the
+* transient with a NaN at the supply ramp and at reset release. The switch's
+* charge is about 1 fC, 0.5 uV of bias after calibration.
 
 * s_int: cp to out unless precharging
 * x = rst and pre. s_int opens as x rises and closes only after x and its delayed copy

@@ -3,8 +3,11 @@
 * and shares it with the hold capacitor while the transfer phase is high, which
 * keeps the chopper's flip glitches out of the CDS. In calibration a parallel
 * pair of gates holds both series paths closed, so the CDS follows the CTIA
-* directly and the comparator sees the whole ramp at its strobe.
-.subckt lpf in out ph1 ph1_b ph2 ph2_b cal cal_b vdd vss
+* directly and the comparator sees the whole ramp at its strobe. A second pair
+* does the same while the CDS is clamped, in the frame's reset period, so the
+* hold capacitor reaches the CTIA's reset level before the clamp opens and no
+* part of a frame's swing carries into the next.
+.subckt lpf in out ph1 ph1_b ph2 ph2_b cal cal_b clamp clamp_b vdd vss
 
 * Sample on ph1
 * NMOS and PMOS of equal conductance near 1.1 V to halve the net injection
@@ -20,6 +23,12 @@ XMBSN in cal sample vss sg13_hv_nmos w=2u l=0.5u
 XMBSP in cal_b sample vdd sg13_hv_pmos w=6u l=0.5u
 XMBTN sample cal out vss sg13_hv_nmos w=2u l=0.5u
 XMBTP sample cal_b out vdd sg13_hv_pmos w=6u l=0.5u
+
+* Bypass both while the CDS is clamped
+XMCSN in clamp sample vss sg13_hv_nmos w=2u l=0.5u
+XMCSP in clamp_b sample vdd sg13_hv_pmos w=6u l=0.5u
+XMCTN sample clamp out vss sg13_hv_nmos w=2u l=0.5u
+XMCTP sample clamp_b out vdd sg13_hv_pmos w=6u l=0.5u
 
 * Set the capacitors
 * 10 pF against about 3.5 pF at out (hold plus the CDS's C2 in series with its

@@ -1,42 +1,72 @@
 * Trim DAC, 6 bits and a half-unit cell
 * Unit current from vref/R: an OTA forces vref across R_u (rppd, about 1 Mohm) through an
-* NMOS follower, so I_ref = vref/R_u (1.1 uA) and vref sees only a gate. A PMOS diode
-* takes I_ref and its gate sets a binary PMOS array (L 8, unit W 1 um, 1/80 of the
-* reference): I_unit about 14 nA. gm1 of the buffer comes from the constant-gm bias (rppd),
-* so LSB = 2 I_unit/gm1 is a ratio of rppd values. Each group is one device of the group's
-* width. NMOS switches steer each group: bit high to trimp (raises bias), low to trimn.
-* half high sends a half unit to trimn (-0.5 LSB), low to trimp. A fixed 1.5-unit cell on
-* trimn centres code 32 with half low at zero shift: shift = (code - 32 - half/2) LSB.
-* Currents: ib diode 5 uA (from bias_gen), OTA 1 uA, I_ref 1.1 uA, array 0.9 uA.
+* NMOS follower, so I_ref = vref/R_u (1.14 uA at typical) and vref sees only a gate. A PMOS
+* diode of 252 unit fingers takes I_ref, and its gate sets a binary array of the same fingers
+* (W 1 um, L 8 um): I_unit = I_ref/252, about 4.5 nA. The buffer's gm1 comes from the
+* constant-gm bias (rppd), so LSB = 2 I_unit/gm1 (20.4 uV at typical, gm1 0.44 mS) is a ratio
+* of rppd values and of like devices. NMOS switches steer each group: bit high to trimp (raises
+* the bias), low to trimn. half high sends a half unit to trimn (-0.5 LSB), low to trimp. A
+* fixed 1.5-unit cell on trimn centres code 32 with half low at zero shift:
+* shift = (code - 32 - half/2) LSB.
+* Currents: ib diode 5 uA (from bias_gen), tail diode 1 uA, OTA 1 uA, I_ref 1.14 uA,
+* array 0.3 uA.
+* The reference loop is its own subcircuit with its feedback input fb as a port, so that
+* the loop bench can break it there. The DAC closes it by tying fb to vr.
 .subckt trim_dac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn vref ib vdd vss
+* force vref across R_u; close the loop at vr
+XREF vref vr vr pd ib vdd vss trim_dac_reference
+* mirror I_ref into the steered array
+XARR b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn pd vdd vss trim_dac_array
+.ends trim_dac
+
+* Reference loop: OTA, follower and R_u; I_ref leaves at pd
+* NMOS pair with a PMOS mirror, so that og can rise to vr plus the follower's Vgs with its
+* body effect (about 1 V at slow_cold) and the pair stays saturated.
+.subckt trim_dac_reference vref fb vr pd ib vdd vss
 * take ib into a diode; gm/ID 8, L 2
 XMPB ib ib vdd vdd sg13_hv_pmos w=14u l=2u ng=2
-* mirror OTA tail, ib/5 = 1 uA
-XMPT tail ib vdd vdd sg13_hv_pmos w=2.8u l=2u
-* compare vref with vr; PMOS pair, L 2 for offset
-XMA1 og vr tail vdd sg13_hv_pmos w=8u l=2u
-XMA2 om vref tail vdd sg13_hv_pmos w=8u l=2u
-* load OTA with an NMOS mirror
-XMA3 om om vss vss sg13_hv_nmos w=2u l=4u
-XMA4 og om vss vss sg13_hv_nmos w=2u l=4u
-* compensate OTA output; single pole
+* mirror ib/5 = 1 uA into the tail diode
+XMPT nb ib vdd vdd sg13_hv_pmos w=2.8u l=2u
+* take 1 uA into an NMOS diode; gm/ID 16, L 4 for a low Vdsat under the pair
+XMNB nb nb vss vss sg13_hv_nmos w=12u l=4u ng=2
+* sink the OTA tail, 1 uA
+XMNT tail nb vss vss sg13_hv_nmos w=12u l=4u ng=2
+* compare vref with fb; NMOS pair, gm/ID 20 at 0.5 uA; its offset moves the LSB by 0.2%
+XMA1 og fb tail vss sg13_hv_nmos w=8u l=2u
+XMA2 om vref tail vss sg13_hv_nmos w=8u l=2u
+* load OTA with a PMOS mirror; gm/ID 10, L 4
+XMA3 om om vdd vdd sg13_hv_pmos w=5u l=4u
+XMA4 og om vdd vdd sg13_hv_pmos w=5u l=4u
+* compensate OTA output; single pole, 1.9 pF for 86 deg at 0.7 MHz
 XCO og vss cap_cmim w=36u l=36u
-* follow og onto vr; carries I_ref
-XMNV pd og vr vss sg13_hv_nmos w=4u l=2u
-* set I_ref = vref/R_u
+* follow og onto vr; carries I_ref; gm/ID 20 keeps og low
+XMNV pd og vr vss sg13_hv_nmos w=8u l=2u
+* set I_ref = vref/R_u; 1 Mohm keeps I_ref near 1 uA in 950 um2 of rppd
 XRU vr vss vss rppd w=0.5u l=1900u
-* take I_ref into the reference diode; 80 units wide
-XMPR pd pd vdd vdd sg13_hv_pmos w=80u l=8u ng=8
-* source binary groups from the reference gate; one device per group
+* wire load estimate
+C1 vr vss 10f
+.ends trim_dac_reference
+
+* Steered array: reference diode at pd, binary groups, switches
+* Every device is built of one unit finger, W 1 L 8, so that the ratios are of like parts;
+* the half unit is two units in series, which halves the current of a long device.
+.subckt trim_dac_array b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn pd vdd vss
+* take I_ref into the reference diode; 252 units give the 20 uV LSB at gm1 0.44 mS
+XMPR pd pd vdd vdd sg13_hv_pmos w=252u l=8u ng=252
+* source binary groups from the reference gate; one device per group, a finger per unit
 XMC0 s0 pd vdd vdd sg13_hv_pmos w=1u l=8u
-XMC1 s1 pd vdd vdd sg13_hv_pmos w=2u l=8u
-XMC2 s2 pd vdd vdd sg13_hv_pmos w=4u l=8u
-XMC3 s3 pd vdd vdd sg13_hv_pmos w=8u l=8u
-XMC4 s4 pd vdd vdd sg13_hv_pmos w=16u l=8u ng=2
-XMC5 s5 pd vdd vdd sg13_hv_pmos w=32u l=8u ng=4
-XMCH sh pd vdd vdd sg13_hv_pmos w=0.5u l=8u
-* centre code 32; fixed 1.5 units into trimn
-XMCF trimn pd vdd vdd sg13_hv_pmos w=1.5u l=8u
+XMC1 s1 pd vdd vdd sg13_hv_pmos w=2u l=8u ng=2
+XMC2 s2 pd vdd vdd sg13_hv_pmos w=4u l=8u ng=4
+XMC3 s3 pd vdd vdd sg13_hv_pmos w=8u l=8u ng=8
+XMC4 s4 pd vdd vdd sg13_hv_pmos w=16u l=8u ng=16
+XMC5 s5 pd vdd vdd sg13_hv_pmos w=32u l=8u ng=32
+* source half a unit; two units in series
+XMCH1 hm pd vdd vdd sg13_hv_pmos w=1u l=8u
+XMCH2 sh pd hm vdd sg13_hv_pmos w=1u l=8u
+* centre code 32; a unit and a half unit fixed into trimn
+XMCF trimn pd vdd vdd sg13_hv_pmos w=1u l=8u
+XMCG1 fm pd vdd vdd sg13_hv_pmos w=1u l=8u
+XMCG2 trimn pd fm vdd sg13_hv_pmos w=1u l=8u
 * steer each group; NMOS on with a 3.3 V gate
 XSP0 s0 b0 trimp vss sg13_hv_nmos w=1u l=0.45u
 XSN0 s0 b0_b trimn vss sg13_hv_nmos w=1u l=0.45u
@@ -53,6 +83,5 @@ XSN5 s5 b5_b trimn vss sg13_hv_nmos w=1u l=0.45u
 XSPH sh half_b trimp vss sg13_hv_nmos w=1u l=0.45u
 XSNH sh half trimn vss sg13_hv_nmos w=1u l=0.45u
 * wire load estimate
-C1 vr vss 10f
 C2 pd vss 10f
-.ends trim_dac
+.ends trim_dac_array

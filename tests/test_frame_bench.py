@@ -63,45 +63,6 @@ def test_garbled_figure_fails():
         frame_bench.read_figures("frame_out = 1.2.5\n", ["frame_out"])
 
 
-def test_static_trim_puts_the_msb_on_b5():
-    sources = frame_bench.static_trim(0b100001, 1.2)
-    assert sources[0].endswith(" 1.2") and sources[5].endswith(" 1.2")
-    assert sources[1].endswith(" 0") and sources[4].endswith(" 0")
-
-
-def test_swept_trim_steps_the_lsb_every_code():
-    sources = frame_bench.swept_trim(1.2)
-    # One point at the new level for each change of the bit.
-    assert sources[0].count(" 1.2") == 63
-    assert sources[5].count(" 1.2") == 1
-    assert "0.00025 0" in sources[5] and "0.000250005 1.2" in sources[5]
-
-
-def sweep_text(biases):
-    return "".join(f"search {code} {bias}\n" for code, bias in enumerate(biases))
-
-
-def test_sweep_picks_the_least_bias_on_either_side():
-    biases = [(code - 40.3) * 90e-6 for code in range(64)]
-    assert frame_bench.read_sweep(sweep_text(biases))[0] == 40
-    biases = [(code - 40.7) * 90e-6 for code in range(64)]
-    assert frame_bench.read_sweep(sweep_text(biases))[0] == 41
-
-
-def test_sweep_with_a_missing_code_fails():
-    biases = [(code - 40.3) * 90e-6 for code in range(64)]
-    text = sweep_text(biases).replace("search 17 ", "search 71 ")
-    with pytest.raises(frame_bench.FrameError):
-        frame_bench.read_sweep(text)
-
-
-def test_sweep_with_a_garbled_value_fails():
-    biases = [(code - 40.3) * 90e-6 for code in range(64)]
-    text = sweep_text(biases).replace("search 17 ", "search 17 x")
-    with pytest.raises(frame_bench.FrameError):
-        frame_bench.read_sweep(text)
-
-
 def test_judged_cell_replaces_its_schematic(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* judged\n.subckt ctia det vref out\n.ends\n")
@@ -119,13 +80,15 @@ def test_empty_netlist_fails(tmp_path):
         frame_bench.cell_includes(netlist)
 
 
-def test_step_limit_replaces_only_the_tran_limit():
-    text = "* title\ntran 20n 870u 0 100n\nmeas tran x avg v(out) from=1u to=2u\n"
-    changed = frame_bench.with_step_limit(text, "90n")
-    assert "tran 20n 870u 0 90n\n" in changed
-    assert "from=1u to=2u" in changed
-
-
-def test_deck_without_a_tran_limit_fails():
-    with pytest.raises(frame_bench.FrameError):
-        frame_bench.with_step_limit("* title\ntran 20n 870u\n", "90n")
+def test_deck_parameters_follow_the_body_defaults(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctia det vref out\n.ends\n")
+    body = tmp_path / "run.sp"
+    body.write_text(".param iphoto=0 dark=0.76n\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    text = frame_bench.deck("Frame run", body, {"iphoto": 2e-08})
+    definitions = [line for line in text.splitlines() if line.startswith(".param") and "iphoto" in line]
+    assert definitions[-1] == ".param iphoto=2e-08"

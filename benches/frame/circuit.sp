@@ -1,58 +1,111 @@
 * Frame bench circuit
-* The signal path with the frame controls driven from the bench, and the trim
-* sources written by the frame script. Every run starts from a 10 us supply
-* ramp with the CTIA precharged and the CDS clamped, since the DC operating
-* point of the whole core does not converge from scratch. E1 at 62.5 us
-* releases both, and E33 = E1 + 800 us ends the frame with the CDS holding out.
-.param iphoto=0 ripple_delay=12.5u release=62.5u
+* The signal path alone: bias_gen, ctia, lpf, cds, the comparator as the load
+* of out, the chopped buffer, trim_dac at the middle code 100000 and
+* cal_switch in frame mode, wired as in spice/channel_core.spice. The level
+* shifters, clkgen and the logic are left out (startup proves them): each
+* control line and its complement come from bench sources at the supply's
+* level with 5 ns edges through 500 ohm, as a level shifter drives them, and
+* the chopper phases from bench sources with 10 ns edges through 500 ohm,
+* flipping 300 ns after each clk edge with a 40 ns gap, as clkgen does.
+* Every run starts from a 10 us supply ramp with the CTIA in reset and the CDS
+* clamped, since the operating point of the core does not converge from
+* scratch. The release at E1 opens both, and E33 = E1 + 800 us ends the frame
+* with the CDS holding out.
+* The photocurrent source takes its waveform from the parameters of run.sp.
+.param release=37.5u ripple_delay=12.5u
 
 * Ramp the supplies, ripple locked to clk
 vsupply vdd_ramp 0 pwl(0 0 10u {vdd})
 vripple vdd vdd_ramp pulse(-0.025 0.025 {ripple_delay} 10n 10n 490n 1u)
 vlogic vddl 0 pwl(0 0 10u {vddl})
 
-* Feed vref and clk through their source impedances
+* Feed vref through its source impedance
 vrefsrc vref_src 0 pwl(0 0 10u 1.1)
 rref vref_src vref 1k
-vclk clk_src 0 pulse(0 {vddl} 12.5u 5n 5n 12.495u 25u)
-rclk clk_src clk 500
+
+* Drive the chopper phases
+* clk would rise at 12.5 us and every 25 us after, so E1 is a rising edge.
+* ph1 is high (straight) while clk is high, ph2 while it is low; the outgoing
+* pair turns off 20 ns before each flip at 12.8 us + k 12.5 us and the
+* incoming pair turns on 20 ns after it.
+vph1 ph1_src 0 pulse(0 {vdd} 12.82u 10n 10n 12.45u 25u)
+vph1b ph1b_src 0 pulse({vdd} 0 12.82u 10n 10n 12.45u 25u)
+vph2 ph2_src 0 pulse({vdd} 0 12.78u 10n 10n 12.53u 25u)
+vph2b ph2b_src 0 pulse(0 {vdd} 12.78u 10n 10n 12.53u 25u)
+rph1 ph1_src ph1 500
+rph1b ph1b_src ph1_b 500
+rph2 ph2_src ph2 500
+rph2b ph2b_src ph2_b 500
 
 * Drive the frame controls
-* The controls hold their levels from the start, as the logic's outputs do
-* while the supplies ramp.
-vhalf half_src 0 0
-vcal cal_src 0 0
-vrst rst_src 0 pwl(0 {vddl} {release} {vddl} {release + 5n} 0)
-vpre pre_src 0 pwl(0 {vddl} {release} {vddl} {release + 5n} 0)
-vtrack track_src 0 pwl(0 {vddl} {release + 800u} {vddl} {release + 800.005u} 0)
-vclamp clamp_src 0 pwl(0 {vddl} {release} {vddl} {release + 5n} 0)
-vstrobe strobe_src 0 0
-rhalf half_src half 500
-rcal cal_src cal 500
-rrst rst_src ctia_rst 500
-rpre pre_src ctia_pre 500
-rtrack track_src cds_track 500
-rclamp clamp_src cds_clamp 500
-rstrobe strobe_src strobe 500
-rb0 b0_src trim0 500
-rb1 b1_src trim1 500
-rb2 b2_src trim2 500
-rb3 b3_src trim3 500
-rb4 b4_src trim4 500
-rb5 b5_src trim5 500
+* High lines follow the supply ramp. rst, pre and clamp fall at E1 and track
+* falls at E33. Each frame of 825 us then repeats: track low for the first
+* half of the reset period (out holds), clamp high for the second half, rst
+* and pre high for the whole period. A one-frame run ends in the first hold.
+.param e1={release} e33={release + 800u} clamp_on={release + 812.5u} next={release + 825u}
+vrst rst_src 0 pwl(0 0 10u {vdd} {e1} {vdd} {e1 + 5n} 0 {e33} 0 {e33 + 5n} {vdd} {next} {vdd} {next + 5n} 0) r={e1 + 5n}
+vrstb rstb_src 0 pwl(0 0 {e1} 0 {e1 + 5n} {vdd} {e33} {vdd} {e33 + 5n} 0 {next} 0 {next + 5n} {vdd}) r={e1 + 5n}
+vpre pre_src 0 pwl(0 0 10u {vdd} {e1} {vdd} {e1 + 5n} 0 {e33} 0 {e33 + 5n} {vdd} {next} {vdd} {next + 5n} 0) r={e1 + 5n}
+vpreb preb_src 0 pwl(0 0 {e1} 0 {e1 + 5n} {vdd} {e33} {vdd} {e33 + 5n} 0 {next} 0 {next + 5n} {vdd}) r={e1 + 5n}
+vclamp clamp_src 0 pwl(0 0 10u {vdd} {e1} {vdd} {e1 + 5n} 0 {clamp_on} 0 {clamp_on + 5n} {vdd} {next} {vdd} {next + 5n} 0) r={e1 + 5n}
+vclampb clampb_src 0 pwl(0 0 {e1} 0 {e1 + 5n} {vdd} {clamp_on} {vdd} {clamp_on + 5n} 0 {next} 0 {next + 5n} {vdd}) r={e1 + 5n}
+vtrack track_src 0 pwl(0 0 10u {vdd} {e1 + 5n} {vdd} {e33} {vdd} {e33 + 5n} 0 {clamp_on} 0 {clamp_on + 5n} {vdd} {next + 5n} {vdd}) r={e1 + 5n}
+vtrackb trackb_src 0 pwl(0 0 {e1 + 5n} 0 {e33} 0 {e33 + 5n} {vdd} {clamp_on} {vdd} {clamp_on + 5n} 0 {next + 5n} 0) r={e1 + 5n}
+vhigh high_src 0 pwl(0 0 10u {vdd})
+rrst rst_src rst 500
+rrstb rstb_src rst_b 500
+rpre pre_src pre 500
+rpreb preb_src pre_b 500
+rclamp clamp_src clamp 500
+rclampb clampb_src clamp_b 500
+rtrack track_src track 500
+rtrackb trackb_src track_b 500
+
+* Hold the static lines
+* cal, half and strobe low; code 100000: b5 high, the other bits low.
+rcal 0 cal 500
+rcalb high_src cal_b 500
+rhalf 0 half 500
+rhalfb high_src half_b 500
+rstrobe 0 strobe 500
+rb5 high_src b5 500
+rb5b 0 b5_b 500
+rb4 0 b4 500
+rb4b high_src b4_b 500
+rb3 0 b3 500
+rb3b high_src b3_b 500
+rb2 0 b2 500
+rb2b high_src b2_b 500
+rb1 0 b1 500
+rb1b high_src b1_b 500
+rb0 0 b0 500
+rb0b high_src b0_b 500
 
 * Model the detector, its currents rising with the supply
 rdet det_far det 16.7k
 cdet det_far det 6.1p
-idark det det_far pwl(0 0 10u 0.76n)
-iphoto det det_far pwl(0 0 10u {iphoto})
+idark det det_far pwl(0 0 10u {dark})
+
+* Wire the signal path
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+xctia det vref integrator ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd 0 ctia
+xlpf integrator lpf_out ph1 ph1_b ph2 ph2_b cal cal_b clamp clamp_b vdd 0 lpf
+xcds lpf_out out vref track track_b clamp clamp_b vdd 0 cds
+xcmp out vref strobe cmp ib_cmp vdd vddl 0 comparator
+xbuf det sense force trimp trimn ib_buf ph1 ph1_b ph2 ph2_b vdd 0 buffer
+xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn vref ib_dac vdd 0 trim_dac
+xcal force sense det_far det cal cal_b vdd 0 cal_switch
+
+* Wire load estimates, as channel_core
+cwref vref 0 100f
+cwdet det 0 30f
+cwfar det_far 0 30f
+cwsense sense 0 20f
+cwout integrator 0 30f
 
 * Load the outputs with the next stages
 xload out 0 cap_cmim w=36.5u l=36.5u
 ccmp cmp 0 10f
-
-XCHAN det det_far vref out integrator clk cmp trim0 trim1 trim2 trim3 trim4 trim5 half cal
-+ ctia_rst ctia_pre cds_track cds_clamp strobe vdd vddl 0 channel_core
 
 * Charge a reference capacitor over the output range
 * A 14 pF cap_cmim as the kit gives it at this corner, ramped from 0.8 to

@@ -1,0 +1,15 @@
+Start-up with reltol 3e-4
+* The startup bench's circuit with a looser tolerance, through the supply
+* ramp and the first calibration steps, where the chopper flips once stopped
+* the run with a step too small. It prints how far the run got.
+.include $ROOT/benches/startup_circuit.inc
+.option method=gear reltol=3e-4
+.control
+set num_threads=1
+save v(det) v(vref)
+tran 20n 120u 0 100n
+rusage totcputime
+let reached_us = time[length(time) - 1] * 1e6
+print reached_us
+.endc
+.end
