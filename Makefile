@@ -5,7 +5,9 @@ PYTHON ?= python3
 SIGNOFF_SIM = signoff sim $(CONFIG)
 
 .PHONY: main setup gmid cosim test logic-test ci startup frame noise psrr power ctia_loop buffer_loop \
-        bias_start ripple-phases clean
+        dac_loop bias_start ripple-phases block crossings reviews clean
+BLOCKS = signoff sim benches/blocks.toml
+CROSSING_CORNERS = slow_hot fast_low_cold fast_low_hot ss_crossed ff_crossed
 
 # Run the main job: calibration from power-up at one corner
 main: setup cosim startup
@@ -30,8 +32,38 @@ logic-test:
 	$(MAKE) -C rtl test
 
 # Run one bench at one corner
-startup frame noise psrr power ctia_loop buffer_loop bias_start: cosim
+startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start: cosim
 	$(SIGNOFF_SIM) $@ --corner $(CORNER)
+
+# Run one block bench of benches/blocks.toml at one corner
+block:
+	$(BLOCKS) $(BENCH) --corner $(CORNER) --out build/signoff/block/$(BENCH)_$(CORNER)
+
+# Run each block's shortest bench at the crossings, outside CI
+crossings: cosim
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in clkgen buffer trim_dac cds; do \
+	    $(BLOCKS) $$bench --corner $$corner --out build/signoff/crossings/$$bench/$$corner || exit 1; \
+	  done; \
+	done
+	for corner in sf_cold fs_cold; do \
+	  for bench in level_up comparator; do \
+	    $(BLOCKS) $$bench --corner $$corner --out build/signoff/crossings/$$bench/$$corner || exit 1; \
+	  done; \
+	done
+	$(SIGNOFF_SIM) startup --corner typical --samples 0 --at ripple_period=0.990099u,1.010101u \
+	  --out build/signoff/crossings/startup
+
+# Run the review runs of the design review, outside CI
+reviews: cosim
+	$(BLOCKS) cds --corner typical --out build/signoff/reviews/cds_typical
+	$(BLOCKS) cds --corner slow_cold --out build/signoff/reviews/cds_slow_cold
+	$(BLOCKS) cds --corner fast_hot --out build/signoff/reviews/cds_fast_hot
+	$(BLOCKS) bias_slice --corner fast_hot --out build/signoff/reviews/bias_slice
+	$(BLOCKS) review_residual --corner slow_cold --at iphoto=0,2e-8 --at residual=-6.3e-9,6.3e-9 \
+	  --out build/signoff/reviews/residual
+	$(BLOCKS) review_bright_dark --corner typical --out build/signoff/reviews/bright_dark
+	$(BLOCKS) startup_reltol --corner typical --out build/signoff/reviews/startup_reltol
 
 # Run start-up with the ripple at four phases against clk
 ripple-phases: cosim

@@ -1,10 +1,13 @@
 Channel start-up and calibration
 * The whole channel with its logic, from a 10 us supply ramp, through the
-* power-up calibration, to one chopper period of dark frames. The supplies are valid at
-* 10 us and rst_n rises at 20 us, 100 ns after a rising clk edge, which is the
-* slowest release phase. The 1 MHz ripple is locked to clk, at the phase that
-* ripple_phase gives in degrees.
+* power-up calibration, to one chopper period of dark frames. The circuit is
+* benches/startup_circuit.inc.
 
+.param ripple_phase=0 ripple_period=1u release_at=20u
+.param ripple_degrees={ripple_phase}
+.param ripple_delay={0.9u + ripple_degrees / 360 * 1u}
+.param ripple_length={ripple_period}
+.param release_time={release_at}
 .include $ROOT/benches/startup_circuit.inc
 
 .option method=gear reltol=1e-4

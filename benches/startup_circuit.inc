@@ -1,19 +1,18 @@
 * Start-up bench circuit
 * The whole channel with its logic, from a 10 us supply ramp, through the
-* power-up calibration, to one chopper period of dark frames. The supplies are valid at
-* 10 us and rst_n rises at release_at, by default 20 us, 100 ns after a rising
-* clk edge, which is the slowest release phase. The 1 MHz ripple is locked to clk, at the phase that
-* ripple_phase gives in degrees.
+* power-up calibration, to one chopper period of dark frames. The supplies are
+* valid at 10 us and rst_n rises at release_time, by default 20 us, 100 ns
+* after a rising clk edge, which is the slowest release phase. The 1 MHz ripple
+* is locked to clk, at the phase that ripple_delay gives, and ripple_length
+* unlocks it for the crossings.
 
 .include $ROOT/spice/channel_core.spice
 .include $ROOT/spice/channel.spice
-.param ripple_phase=0 release_at=20u
-.param ripple_degrees={ripple_phase}
-.param ripple_delay={0.9u + ripple_degrees / 360 * 1u}
+* The including deck sets ripple_delay, ripple_length and release_time.
 
 * Ramp the supplies, ripple on vdd
 vsupply vdd_ramp 0 pwl(0 0 10u {vdd})
-vripple vdd vdd_ramp pulse(-0.025 0.025 {ripple_delay} 10n 10n 490n 1u)
+vripple vdd vdd_ramp pulse(-0.025 0.025 {ripple_delay} 10n 10n {ripple_length / 2 - 10n} {ripple_length})
 vlogic vddl 0 pwl(0 0 10u {vddl})
 
 * Feed vref, clk and rst_n through their source impedances
@@ -22,7 +21,7 @@ vrefsrc vref_src 0 pwl(0 0 10u 1.1)
 rref vref_src vref 1k
 vclk clk_src 0 pulse({vddl} 0 7.4u 5n 5n 12.495u 25u)
 rclk clk_src clk 500
-vreset reset_src 0 pwl(0 0 {release_at} 0 {release_at + 5n} {vddl})
+vreset reset_src 0 pwl(0 0 {release_time} 0 {release_time + 5n} {vddl})
 rreset reset_src rst_n 500
 rtestload test_load 0 500
 rtest0 test_code0 0 500

@@ -2,6 +2,11 @@ Start-up with reltol 3e-4
 * The startup bench's circuit with a looser tolerance, through the supply
 * ramp and the first calibration steps, where the chopper flips once stopped
 * the run with a step too small. It prints how far the run got.
+.param ripple_phase=0 ripple_period=1u release_at=20u
+.param ripple_degrees={ripple_phase}
+.param ripple_delay={0.9u + ripple_degrees / 360 * 1u}
+.param ripple_length={ripple_period}
+.param release_time={release_at}
 .include $ROOT/benches/startup_circuit.inc
 .option method=gear reltol=3e-4
 .control

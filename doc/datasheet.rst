@@ -2,9 +2,9 @@ Zero-bias readout channel
 =========================
 
 The channel reads one photovoltaic van der Waals infrared detector with no bias across it. A chopper-stabilised
-CTIA integrates the detector current onto a 14 pF cap_cmim for 800 us. A two-stage buffer follows the CTIA's
-virtual ground (det) and forces the detector's far terminal (det_far) through a switch whose drop sits inside the
-buffer's loop, so the detector sees only the buffer's offset. At power-up the channel trims that offset itself
+CTIA integrates the detector current onto a 14 pF cap_cmim for 800 us. A two-stage buffer, chopped like the CTIA,
+follows the CTIA's virtual ground (det) and forces the detector's far terminal (det_far) through a switch whose
+drop sits inside the buffer's loop, so the detector sees only the buffer's residual offset. At power-up the channel trims that offset itself
 with a six-step SAR search, and then runs frames of 33 clock periods. A passive switched-capacitor low-pass and a
 CDS stage deliver the frame result on out. All figures here come from the schematic. No block is drawn yet.
 
@@ -72,8 +72,10 @@ pass is bypassed during calibration, so the comparator sees the whole ramp.
 
 After the sixth decision cal_done rises, S_far closes and frames start at the next rising edge. In the reset
 period the CTIA is reset with Cint precharged to about 0.8 V, out holds the last result with out_valid high
-for the first half, and C1, C2 and out are clamped for the second half. Photocurrent leaving det ramps the
-output up, and out moves from vref by 0.82 of the CTIA output's change over the 800 us of integration.
+for the first half, and C1, C2 and out are clamped for the second half. While the CDS is clamped the low-pass
+is bypassed, so it reaches the CTIA's reset level before the clamp opens and no part of a frame carries into
+the next. Photocurrent leaving det ramps the output up, and out moves from vref by 0.80 of the CTIA output's
+change over the 800 us of integration.
 
 Performance
 -----------
@@ -90,18 +92,24 @@ lists what is not met.
      - schematic
    * - bias after calibration
      - 150 uV
-     - 42.0 uV nominal, 11 to 55 uV over six mismatch seeds
+     - 0.8 to 32.2 uV over six mismatch seeds at each of three corners
    * - calibration done after the supply is valid
      - 350 us
      - 322.4 us
    * - noise over one frame, estimate from .noise
      - 50 pA
-     - 156 pA, not met
+     - 16.0 pA, estimate
    * - buffer supply rejection at 100 kHz
      - 26 dB
-     - 82.1 dB
+     - 37.0 dB, worse chopper state
+   * - integrated output at 10 nA against I T / Cint
+     - 1 %
+     - 1.43 %, not met
+   * - integral nonlinearity, 0 to 20 nA
+     - 0.5 % FS
+     - 0.205 %
    * - power, both supplies
      - 1.1 mW
-     - 0.60 mW
+     - 0.70 mW
 
 .. image:: startup.png

@@ -92,7 +92,11 @@ column says what has been run on the schematic so far. A row that says
        open-circuit voltage.
      - bias_before_trim is taken across R_cal during step 1.
      - startup bench against a DC operating point at code 100000
-     - startup figure taken, DC comparison not run
+     - run, benches/bias_slice.sp (make reviews): the buffer, cal_switch and
+       trim_dac at code 100000 with half high, settled with the chopper held
+       in each state, give -10.3, -10.0 and -10.4 uV at typical, slow_cold
+       and fast_hot without mismatch, the half cell's -0.5 LSB. The startup
+       figures of the CI run stand beside them in the README
    * - R9
      - major
      - A synchroniser that waits a period after its output delays cal_done
@@ -107,7 +111,8 @@ column says what has been run on the schematic so far. A row that says
      - The CDS gain with its 2 pF load is below the sensitivity budget.
      - C2 of 14 pF over C1 of 1 pF and the load gives 0.82.
      - cds gain with its load
-     - by formula only
+     - run, benches/cds.sp with the 2 pF cap_cmim and the comparator's
+       input: 0.801 at typical, 0.800 at slow_cold and 0.801 at fast_hot
    * - R11
      - major
      - The frame run was estimated at 28 CPU-minutes.
@@ -122,7 +127,12 @@ column says what has been run on the schematic so far. A row that says
      - Integration starts near 0.8 V and the CTIA must stay linear from 0.4
        to 2.55 V at slow_cold.
      - inl row with the residual bias at -105 and +105 uV
-     - not run
+     - run at slow_cold without mismatch (benches/review_residual.sp, the
+       residual as a 6.3 nA current of either sign): the CTIA output spans
+       0.64 V (0 nA, -105 uV) to 2.77 V (20 nA, +105 uV). At the top the
+       PMOS cascode leaves saturation, a Vds margin of -27 mV. Missed: the
+       ramp starts at 0.77 to 0.86 V, and the input choppers' injection
+       adds about 1.2 nA to the dark current. Listed in signoff/pending
    * - C2
      - major
      - A half-unit cell that adds in the direction of the trial bits shifts
@@ -144,4 +154,84 @@ column says what has been run on the schematic so far. A row that says
      - out holds with out_valid high for the first half of the reset
        period, then C1, C2 and out are clamped together.
      - a 20 nA frame followed by a 0 nA frame
-     - not run
+     - run at typical without mismatch (benches/review_bright_dark.sp, 20 nA
+       then two dark frames): the dark frame after the bright one reads
+       0.045 % of full scale (0.887 V) from the dark frame after a dark one,
+       against 0.1 %. out moves 4.8 mV peak to peak in the first half of the
+       reset period. Not run at slow_cold and fast_hot
+   * - Q1
+     - critical
+     - A folded-cascode first stage with an NMOS second stage balances 1.75 V
+       off its mirror's diode level, a systematic offset after the output
+       chopper that the trim cannot reach.
+     - A PMOS common-source second stage at the current density of the
+       first stage's PMOS current sources.
+     - buffer bench without mismatch, choppers running, middle code
+     - run, benches/buffer.sp with the ripple on: 14.3, 18.2 and 12.7 uV at
+       typical, slow_cold and fast_hot against 50 uV, about 1 uV without
+       the ripple. The crossings are not run
+   * - Q2
+     - critical
+     - The CPU budget was set below what the benches must simulate.
+     - Startup ends one period after cal_done, the frame bench runs the
+       signal path alone at the middle code with no search, and each bench
+       is costed from its CPU time.
+     - CPU seconds of every bench from the CI run, 12,000 in all
+     - run, see the README. Missed: the CI run took more than 12,000
+       CPU-seconds. KLU and reltol 3e-4 stop the runs here, and default
+       truncation is kept only in the frame bench, which has no logic
+   * - Q3
+     - major
+     - A chopped device's flicker taken at its 40 kHz value carries the
+       integrator's transfer at 40 kHz and shrinks the residual 316 times.
+     - Only the source spectrum changes: below 40 kHz the chopped flicker
+       power is multiplied by f/40 kHz.
+     - tests/test_noise_figure.py, a chopped 4.5 nV/rtHz source across
+       16.7 kohm behind the integrator
+     - run, 6.73 pA against 6.7 pA within 2 %
+   * - Q4
+     - major
+     - A 3 sigma buffer offset of 1.8 mV adds a 0.107 V triangle to the ramp,
+       and no start level fits both signs of the residual.
+     - First-stage offset sigma at most 0.3 mV referred to the input.
+     - buffer_offset over 20 seeds, and the frame bench at slow_cold with
+       the residual of either sign
+     - run, sigma 236 uV over seeds 1 to 20 at typical. The headroom run is
+       row C1, missed at +105 uV and 20 nA, run without mismatch
+   * - Q5
+     - major
+     - A half Cint in the schematic alone, or a pattern that only moves
+       fingers, would not fail its named row.
+     - The half Cint in the count that the layout and the schematic share,
+       and a finger wired to the other device's drain.
+     - signoff run with each fault
+     - not run, the layout is not drawn yet
+   * - Q6
+     - major
+     - The low-pass still holds part of a bright frame when the CDS clamp
+       opens, 14 % of full scale on the next dark frame.
+     - A second pair of bypass switches holds the low-pass series paths
+       closed while the CDS is clamped.
+     - a 20 nA frame, then two dark frames (row C4)
+     - run at typical: when the clamp opens the low-pass sits 0.03 mV from
+       the CTIA output, and the carry-over is 0.045 % of full scale
+   * - F1
+     - major
+     - With reltol 3e-4 or the trapezoidal method the startup bench stopped
+       at 7.73 us with a step too small at vref, and the frame bench
+       repeated its runs.
+     - The folding-node and cascode-source choppers of the CTIA and the
+       buffer make before they break, and the reset switch has no shorted
+       dummies. The frame bench runs without repeats.
+     - startup at typical with reltol 3e-4 (benches/startup_reltol.sp)
+     - run, now stops at 95 us (node vref NaN) instead of 7.7 us. Open,
+       listed in signoff/pending
+   * - F2
+     - major
+     - bias_before_trim was read in a fixed window that matches step 1 only
+       for the bench's own release phase.
+     - The window runs from the first fall of ctia_rst to the first strobe,
+       and the bench prints nothing unless it lasts one period.
+     - startup with rst_n released 100 ns before a rising edge
+     - window run in the CI run at the bench's release phase. The release
+       before an edge is not run

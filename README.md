@@ -3,8 +3,8 @@
 This is hard IP for reading one photovoltaic van der Waals infrared detector at zero bias, on IHP SG13G2 with
 sg13_hv MOS, a 3.0 to 3.6 V analog supply, 1.2 V logic and −20 to 85 °C. A capacitive transimpedance amplifier
 (CTIA) on a chopper-stabilised folded-cascode OTA integrates the detector current onto a 14 pF cap_cmim. A two-stage
-Miller buffer holds the detector's far terminal at the CTIA's virtual ground, so the detector sees only the buffer's
-offset. At power-up a six-step SAR search over a trim DAC on that buffer nulls the offset, with the CTIA and a
+Miller buffer, chopped like the CTIA, holds the detector's far terminal at the CTIA's virtual ground, so the detector
+sees only the buffer's residual offset. At power-up a six-step SAR search over a trim DAC on that buffer nulls the offset, with the CTIA and a
 StrongARM comparator finding its sign. A passive switched-capacitor low-pass and a CDS stage form the output, and
 control logic on the 1.2 V supply runs the calibration and the 33-period frames.
 
@@ -13,10 +13,10 @@ control logic on the 1.2 V supply runs the calibration and the 33-period frames.
    det ──┬───────────────────┤ ctia: chopper OTA, Cint 14 pF, reset ├── lpf ── cds ──┬── out
          │                   │-                                                     comparator
          ├── buffer (+) ── force ── S_far ──┬── det_far                               │
-         │      (-) ◄── sense ◄─────────────┘                                   logic (clk, rst_n)
+         │  chopped (-) ◄── sense ◄─────────┘                                   logic (clk, rst_n)
          └── S_cal ── R_cal ── buffer force node (calibration)                 trim[5:0], phases
-   trim_dac (+ level_up) ── trim current into the buffer's first stage
-   bias_gen feeds every block. clkgen makes the chopper phases from clk.
+   trim_dac (+ level_up) ── trim current into the buffer's first stage, after its output chopper
+   bias_gen feeds every block. clkgen makes the chopper phases of the CTIA and the buffer from clk.
 ```
 
 ## Results
@@ -28,26 +28,47 @@ none comes from a model.
 
 | row | limit | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| bias after calibration, six mismatch seeds | ≤ 150 µV | 11.5 to 55.2 µV | 9.9 to 62.7 µV | 3.8 to 38.0 µV | CI run of `signoff run` |
-| bias before trim, reported, six seeds | | 6 to 625 µV | 15 to 621 µV | 13 to 586 µV | CI run of `signoff run` |
-| calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs | CI run of `signoff run` |
-| bias over ripple phases 0, 90, 180, 270°, no mismatch | moves < 10 µV | 42.04 to 42.47 µV | | | `make ripple-phases` |
-| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.0022 % | 0.032 % | 0.0036 % | CI run of `signoff run` |
-| integral nonlinearity, 0 to 20 nA | ≤ 0.5 % FS | 0.205 % | 0.134 % | 0.204 % | CI run of `signoff run` |
-| V(det_far) − V(det) at 20 nA, residual bias | | 42.6 µV | −45.6 µV | −0.8 µV | CI run of `signoff run` |
-| noise over one frame, estimate from .noise | ≤ 50 pA | 156 pA, missed | 141.6 pA, missed | 171.1 pA, missed | CI run of `signoff run` |
-| buffer noise at 1 Hz | | 908 nV/√Hz | 824 nV/√Hz | 996 nV/√Hz | CI run of `signoff run` |
-| buffer supply rejection at 100 kHz | ≥ 26 dB | 82.1 dB | 83.2 dB | 78.7 dB | CI run of `signoff run` |
-| CTIA loop phase margin | ≥ 45° | 71.7° | 70.6° | 72.3° | CI run of `signoff run` |
-| buffer loop phase margin | ≥ 45° | 74.9° | 72.3° | 75.8° | CI run of `signoff run` |
-| bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs | CI run of `signoff run` |
-| power, both supplies | ≤ 1.1 mW | 0.60 mW | | | CI run of `signoff run` |
-| logic outputs unknown after reset | 0 | 0 | | | CI run of `signoff run` |
+| bias after calibration, six mismatch seeds | ≤ 150 µV | 5.4 to 32.2 µV | 0.8 to 11.6 µV | 4.8 to 31.3 µV | CI run |
+| bias before trim, reported, six seeds | | 13.6 to 40.2 µV | 14.3 to 40.5 µV | 27.0 to 39.9 µV | CI run |
+| calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs | CI run |
+| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 1.43 %, missed | 1.25 %, missed | 1.41 %, missed | CI run |
+| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.205 % | 0.226 % | 0.217 % | CI run |
+| integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.093 % | 0.136 % | 0.034 % | CI run |
+| V(det_far) − V(det) at 20 nA, residual bias | | −30.4 µV | −36.1 µV | −20.3 µV | CI run |
+| noise over one frame, estimate from .noise | ≤ 50 pA | 16.0 pA | 15.2 pA | 17.0 pA | CI run |
+| buffer noise at 1 Hz, choppers standing still | | 767 nV/√Hz | 707 nV/√Hz | 840 nV/√Hz | CI run |
+| buffer supply rejection at 100 kHz, worse chopper state | ≥ 26 dB | 37.0 dB | 37.3 dB | 36.8 dB | CI run |
+| CTIA loop phase margin, both chopper states | ≥ 45° | 73.2° | 72.1° | 73.8° | CI run |
+| buffer loop phase margin, both chopper states | ≥ 45° | 70.0° | 68.1° | 70.3° | CI run |
+| trim DAC reference loop phase margin | ≥ 45° | 85.6° | 85.5° | 85.7° | CI run |
+| bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs | CI run |
+| power, both supplies | ≤ 1.1 mW | 0.70 mW | | | CI run |
+| logic outputs unknown after reset | 0 | 0 | | | CI run |
+| buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught | CI run |
 
-The CI run is `.ci/run` on a clean clone of this commit, which runs `signoff run signoff/channel.toml` whole.
-The other runs are the make targets named, at the corners given. Rows that are not met, and every part that is not built yet,
-stand in `signoff/pending` with their best figure and reason. The noise row is missed because the buffer's
-1/f noise is about ten times its budget, and the buffer's own chopper that the plan calls for is the next step.
+The block figures come from the block benches of `benches/blocks.toml`, run one at a time with `signoff sim`
+outside CI, without mismatch unless the row says otherwise.
+
+| block figure | budget | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| trim LSB | 16 to 25 µV | 20.4 µV | 19.9 µV | 20.9 µV |
+| trim range below and above the middle code | ≥ 500 µV | 654 / 634 µV | 636 / 616 µV | 668 / 647 µV |
+| buffer systematic average offset, choppers and ripple on | ≤ 50 µV | 14.3 µV | 18.2 µV | 12.7 µV |
+| buffer first-stage offset sigma, 20 seeds | ≤ 0.3 mV | 236 µV | | |
+| buffer white noise | ≤ 12 nV/√Hz | 10.4 nV/√Hz | 9.8 nV/√Hz | 11.0 nV/√Hz |
+| buffer supply current | ≤ 130 µA | 118 µA | 93 µA | 156 µA, over |
+| clkgen flip skew between clk edges | ≤ 50 ns | 0.25 ns | 0.73 ns | 0.08 ns |
+| clkgen non-overlap with both choppers | ≥ 20 ns | 37.0 ns | 36.4 ns | 37.4 ns |
+| CDS gain with the 2 pF load | ≥ 0.8 | 0.801 | 0.800 | 0.801 |
+| buffer residual at code 100000 with half high, DC | | −10.3 µV | −10.0 µV | −10.4 µV |
+
+The CI run is `.ci/run` on a clean clone of commit 1fdd1c4, which runs `signoff run signoff/channel.toml` whole
+and ended SIGNOFF OPEN. The commit after it changes documents, the pending list, `make` targets and block benches
+outside CI, and moves the startup bench's parameters from its circuit into the deck. A short run of the circuit before and
+after the move reached the same node voltages. Rows that are not met, and every part that is not built yet, stand in `signoff/pending` with
+their best figure and reason. The integrated output misses by 0.25 to 0.43 points because V(det_far) − V(det)
+moves by about 2 µV over a 10 nA frame with the chopped buffer, which sends 1.2 % of the photocurrent through the
+detector's resistance. The buffer draws 156 µA at fast_hot because bias_gen's output rises to 6.8 µA there.
 
 ![Power-up calibration](doc/startup.png)
 
@@ -75,7 +96,7 @@ Run the tests:
 |---|---|
 | `spice/` | one leaf block a file, `channel_core.spice` wiring the analog blocks and `channel.spice` adding the logic |
 | `rtl/` | the control logic in SystemVerilog and its d_cosim wrapper |
-| `benches/` | the ngspice benches that `signoff/channel.toml` names, and block benches |
+| `benches/` | the ngspice benches that `signoff/channel.toml` names, and the block benches, crossing corners and review runs of `benches/blocks.toml` |
 | `scripts/` | the measurement scripts behind the frame, noise and logic figures |
 | `gmid/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and their generator (`make gmid`) |
 | `tests/` | pytest tests of the scripts, and the Icarus tests of the logic |
@@ -87,27 +108,34 @@ Run the tests:
 |---|---|
 | `make main` | setup, the logic library and the startup bench at `CORNER` (default typical) |
 | `make test` | setup, the logic library and pytest |
-| `make startup`, `frame`, `noise`, `psrr`, `power`, `ctia_loop`, `buffer_loop`, `bias_start` | one bench at `CORNER` |
+| `make startup`, `frame`, `noise`, `psrr`, `power`, `ctia_loop`, `buffer_loop`, `dac_loop`, `bias_start` | one bench at `CORNER` |
+| `make block BENCH=name` | one block bench of `benches/blocks.toml` at `CORNER` |
 | `make ripple-phases` | the startup bench with the supply ripple at 0, 90, 180 and 270 degrees |
+| `make crossings` | each block's shortest bench at the crossing corners of `benches/blocks.toml`, and startup with an unlocked ripple |
+| `make reviews` | the review runs of `doc/design_review.rst` |
 | `make gmid` | the gm/ID tables at the three corners |
 | `make ci` | `.ci/run` |
 
 ## CPU time
 
-The table gives the CPU seconds of each bench in the CI run, read from its ngspice processes every 5 s, so a
-figure can be up to 5 s short for each run. The frame bench's figure includes the repeated runs of its frames.
-The bias_start and logic benches took less than 5 s a run. The whole run took 71 minutes on 8 cores,
-over the 30 minutes that CI aims at, and would take about 3.4 hours on 2 cores.
+The table gives the CPU seconds of each bench in the CI run of commit 1fdd1c4, read from its ngspice processes every
+5 s, so a figure can be up to 5 s short for each run. The buffer_loop figure includes the planted fault's runs. The
+bias_start and logic benches took less than 5 s a run. The whole run took 23,083 CPU-seconds (`time` on
+`.ci/run`), 58 minutes on 8 cores. That misses the budget of 12,000 CPU-seconds, and on 2 cores it would take
+about 3.2 hours against the 120 minutes that a CI run may take. The frame bench fell from 15,198 to 6,160 CPU-seconds
+with the signal path alone, bench phases and no repeats, while startup rose from 8,490 to 14,085 with the chopped
+buffer and the new clkgen. KLU and reltol 3e-4 stopped the runs with a step too small, so neither is used.
 
 | bench | runs | typical | slow_cold | fast_hot | total |
 |---|---|---|---|---|---|
-| startup | 18 | 2455 | 3735 | 2300 | 8490 |
-| frame | 3 | 4279 | 6377 | 4542 | 15198 |
-| noise | 3 | 10 | 11 | 10 | 31 |
-| psrr | 3 | 4 | 5 | 6 | 15 |
-| power | 1 | 123 |  |  | 123 |
-| ctia_loop | 3 | 68 | 122 | 61 | 251 |
-| buffer_loop | 3 | 13 | 9 | 7 | 29 |
+| startup | 18 | 4152 | 6290 | 3643 | 14085 |
+| frame | 15 | 1895 | 2385 | 1880 | 6160 |
+| noise | 3 | 35 | 48 | 34 | 117 |
+| psrr | 3 | 49 | 84 | 62 | 195 |
+| power | 1 | 256 | | | 256 |
+| ctia_loop | 3 | 407 | 918 | 411 | 1736 |
+| buffer_loop | 6 | 94 | 132 | 97 | 323 |
+| dac_loop | 3 | 8 | 25 | 17 | 50 |
 | bias_start | 3 | under 5 | under 5 | under 5 | under 15 |
 | logic | 1 | under 5 | | | under 5 |
-| all | | | | | 24137 |
+| all | | | | | 23083 |
