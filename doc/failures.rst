@@ -178,3 +178,47 @@ the fix that stands in the sources now.
      - Each operating point went through gmin stepping, and an ngspice range
        v[a,b] is contiguous, not a stride.
      - One DC sweep of a level source, with the two halves split in a loop.
+   * - buffer
+     - White noise read 14.1 nV/rtHz against 12.
+     - The 1 um by 0.45 um input chopper copied from the CTIA put about
+       2.2 kohm in series with each gate, and its PMOS half is nearly off at
+       1.1 V with its well at vdd.
+     - 8 um switches of about 300 ohm and a 47.5 uA tail give 10.3 nV/rtHz.
+   * - buffer
+     - The first-stage offset sigma read 278 uV against 300 uV, with little
+       margin.
+     - The kit draws mismatch for each device and adds a 3 nm sigma on L,
+       0.11 mV on an L 2 um pair.
+     - A 3 um pair, stacked L 10 um sinks and L 3 um current sources give
+       236 uV over 20 seeds.
+   * - buffer
+     - The supply current read 128 uA at typical, and 156 uA at fast_hot.
+     - bias_gen's output is 5.13 uA at typical and 6.8 uA at fast_hot, and
+       every branch scales with it.
+     - A 40 uA second stage and 2.5 uA bias branches give 118 uA at typical.
+       fast_hot stays over its 130 uA budget.
+   * - clkgen
+     - The flips after the rising and the falling clk edge were 116 ns apart
+       at fast_hot.
+     - One RC edge was squared by an inverter whose threshold is not VDD/2,
+       so the two edges took different times to cross it.
+     - Two matched rising-edge delays, one on each side of the level
+       shifter, set a NOR latch. The skew is under 1 ns.
+   * - buffer_loop bench
+     - The phase margin was folded into 0 to 360 degrees, so an unstable
+       loop could have passed.
+     - The phase was read without reference to its low-frequency value.
+     - The phase is referred to its low-frequency value, and the bench
+       without the Miller capacitor reads -82 degrees.
+   * - buffer bench
+     - A 22 uV tail after each flip, decaying over tens of us, showed with
+       no mismatch.
+     - Numerical, from reltol 1e-3 and vntol 1 uV, and meas keeps only seven
+       digits.
+     - buffer_offset runs at reltol 1e-6 and vntol 1 nV, and buffer.sp at
+       reltol 1e-4, within 0.8 uV of a 1e-5 run.
+   * - frame bench
+     - Every frame printed the same output, whatever the photocurrent.
+     - The script wrote the photocurrent's parameter before the body's
+       default, and the last definition holds.
+     - The parameters follow the body, and a test checks the order.
