@@ -62,10 +62,8 @@ outside CI, without mismatch unless the row says otherwise.
 | CDS gain with the 2 pF load | ≥ 0.8 | 0.801 | 0.800 | 0.801 |
 | buffer residual at code 100000 with half high, DC | | −10.3 µV | −10.0 µV | −10.4 µV |
 
-The CI run is `.ci/run` on a clean clone of commit 1fdd1c4, which runs `signoff run signoff/channel.toml` whole
-and ended SIGNOFF OPEN. The commit after it changes documents, the pending list, `make` targets and block benches
-outside CI, and moves the startup bench's parameters from its circuit into the deck. A short run of the circuit before and
-after the move reached the same node voltages. Rows that are not met, and every part that is not built yet, stand in `signoff/pending` with
+The CI run is `.ci/run` on a clean clone of commit d0d4d43, which runs `signoff run signoff/channel.toml` whole
+and ended SIGNOFF OPEN. The run of commit 1fdd1c4 before it gave the same figures. Rows that are not met, and every part that is not built yet, stand in `signoff/pending` with
 their best figure and reason. The integrated output misses by 0.25 to 0.43 points because V(det_far) − V(det)
 moves by about 2 µV over a 10 nA frame with the chopped buffer, which sends 1.2 % of the photocurrent through the
 detector's resistance. The buffer draws 156 µA at fast_hot because bias_gen's output rises to 6.8 µA there.
@@ -118,24 +116,24 @@ Run the tests:
 
 ## CPU time
 
-The table gives the CPU seconds of each bench in the CI run of commit 1fdd1c4, read from its ngspice processes every
+The table gives the CPU seconds of each bench in the CI run of commit d0d4d43, read from its ngspice processes every
 5 s, so a figure can be up to 5 s short for each run. The buffer_loop figure includes the planted fault's runs. The
-bias_start and logic benches took less than 5 s a run. The whole run took 23,083 CPU-seconds (`time` on
-`.ci/run`), 58 minutes on 8 cores. That misses the budget of 12,000 CPU-seconds, and on 2 cores it would take
-about 3.2 hours against the 120 minutes that a CI run may take. The frame bench fell from 15,198 to 6,160 CPU-seconds
-with the signal path alone, bench phases and no repeats, while startup rose from 8,490 to 14,085 with the chopped
+bias_start and logic benches took less than 5 s a run. The whole run took 22,209 CPU-seconds (`time` on
+`.ci/run`), 54 minutes on 8 cores. That misses the budget of 12,000 CPU-seconds, and on 2 cores it would take
+about 3.1 hours against the 120 minutes that a CI run may take. The frame bench fell from 15,198 to 6,489 CPU-seconds
+with the signal path alone, bench phases and no repeats, while startup rose from 8,490 to 12,750 with the chopped
 buffer and the new clkgen. KLU and reltol 3e-4 stopped the runs with a step too small, so neither is used.
 
 | bench | runs | typical | slow_cold | fast_hot | total |
 |---|---|---|---|---|---|
-| startup | 18 | 4152 | 6290 | 3643 | 14085 |
-| frame | 15 | 1895 | 2385 | 1880 | 6160 |
-| noise | 3 | 35 | 48 | 34 | 117 |
-| psrr | 3 | 49 | 84 | 62 | 195 |
-| power | 1 | 256 | | | 256 |
-| ctia_loop | 3 | 407 | 918 | 411 | 1736 |
-| buffer_loop | 6 | 94 | 132 | 97 | 323 |
-| dac_loop | 3 | 8 | 25 | 17 | 50 |
+| startup | 18 | 3635 | 5630 | 3485 | 12750 |
+| frame | 15 | 1978 | 2544 | 1967 | 6489 |
+| noise | 3 | 34 | 49 | 37 | 120 |
+| psrr | 3 | 59 | 82 | 64 | 205 |
+| power | 1 | 266 | | | 266 |
+| ctia_loop | 3 | 437 | 956 | 425 | 1818 |
+| buffer_loop | 6 | 95 | 143 | 113 | 351 |
+| dac_loop | 3 | 7 | 23 | 19 | 49 |
 | bias_start | 3 | under 5 | under 5 | under 5 | under 15 |
 | logic | 1 | under 5 | | | under 5 |
-| all | | | | | 23083 |
+| all | | | | | 22209 |
