@@ -5,7 +5,7 @@
 * ground through 500 ohm; cal_switch in frame mode (cal low through level_up). The buffer follows
 * det and forces det_far through S_far, sensing det_far. Detector 16.7 kohm || 6.1 pF with
 * 0.76 nA dark current. The CTIA holds det at vref (1.1 V through 1 kohm) as in a frame, chopped
-* on the same phases, its output loaded by the LPF sampling cap (10 pF cap_cmim). It is in reset
+* on its own phases, its output loaded by the LPF sampling cap (10 pF cap_cmim). It is in reset
 * and precharge until 40 us (rst and pre from bench sources through 500 ohm), then integrates.
 * A 50 mV, 1 MHz square ripple locked to clk rides on vdd (ripple_mv, ripple_phase in degrees).
 * The supplies ramp from zero, so the run needs no operating point; the bias settles in 10 us.
@@ -32,7 +32,7 @@ vlogic vddl 0 pwl(0 0 2u {vddl})
 * clk on VDDL through 500 ohm; rising edges at 2.5 us + k x 25 us
 vclk clks 0 pulse(0 {vddl} 2.5u 10n 10n 12.49u 25u)
 rclk clks clk 500
-xclock clk ph1 ph1_b ph2 ph2_b vdd vddl 0 clkgen
+xclock clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd vddl 0 clkgen
 
 * bias every block; the comparator output sinks from vdd
 xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
@@ -62,7 +62,7 @@ xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn vre
 
 * follow det onto det_far; the buffer's supply through vbuf
 vbuf vdd vdd_buf 0
-xbuf det sense force trimp trimn ib_buf ph1 ph1_b ph2 ph2_b vdd_buf 0 buffer
+xbuf det sense force trimp trimn ib_buf bph1 bph1_b bph2 bph2_b vdd_buf 0 buffer
 xcal force sense det_far det cal cal_b vdd 0 cal_switch
 * detector
 rdet det_far det 16.7k

@@ -1,4 +1,6 @@
 * clkgen: chopper flip delay after each clk edge, its skew, phase non-overlap and edges
+* The buffer's phases are timed the same way, and stagger is the least time from the CTIA's
+* flip to the buffer's.
 * clk is a 40 kHz VDDL square through 500 ohm with 10 ns edges. The phase lines drive the real
 * choppers: the CTIA (in reset, following vref), the buffer (a unity follower of 1.1 V) and the
 * LPF (sampling the CTIA output), biased by bias_gen, plus 50 fF of wiring on each line. The
@@ -17,7 +19,7 @@ vclk clks 0 pulse(0 {vddl} 2.5u 10n 10n 12.49u 25u)
 rclk clks clk 500
 * clkgen's own supply current through vdut
 vdut vdd vdd_clk 0
-xdut clk ph1 ph1_b ph2 ph2_b vdd_clk vddl 0 clkgen
+xdut clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd_clk vddl 0 clkgen
 
 * bias the loads; the comparator and DAC outputs sink from vdd
 xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
@@ -29,7 +31,7 @@ rin1 vin bin 1k
 rin2 vin cdet 1k
 rin3 vin cref 1k
 * buffer as a unity follower
-xbuf bin bout bout trimp trimn ib_buf ph1 ph1_b ph2 ph2_b vdd 0 buffer
+xbuf bin bout bout trimp trimn ib_buf bph1 bph1_b bph2 bph2_b vdd 0 buffer
 * CTIA in reset: rst and pre high
 rrs vdd rst 500
 rrsb 0 rst_b 500
@@ -50,10 +52,18 @@ cw2 ph1_b 0 50f
 cw3 ph2 0 50f
 * wire load estimate
 cw4 ph2_b 0 50f
+* wire load estimate
+cw5 bph1 0 50f
+* wire load estimate
+cw6 bph1_b 0 50f
+* wire load estimate
+cw7 bph2 0 50f
+* wire load estimate
+cw8 bph2_b 0 50f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save clk ph1 ph1_b ph2 ph2_b vdd vddl i(vdut) i(vddl)
+save clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd vddl i(vdut) i(vddl)
 tran 1n 45u 0 2n uic
 let top = length(vdd) - 1
 let hv = v(vdd)[top]/2
@@ -81,6 +91,15 @@ meas tran e_1f trig v(ph1) val=hi fall=1 from=38u targ v(ph1) val=lo fall=1 from
 meas tran e_1br trig v(ph1_b) val=lo rise=1 from=38u targ v(ph1_b) val=hi rise=1 from=38u
 meas tran e_2r trig v(ph2) val=lo rise=1 from=38u targ v(ph2) val=hi rise=1 from=38u
 meas tran e_2bf trig v(ph2_b) val=hi fall=1 from=38u targ v(ph2_b) val=lo fall=1 from=38u
+* buffer phases after both edges
+meas tran t_b2f when v(bph2)=hv fall=1 from=26u
+meas tran t_b2br when v(bph2_b)=hv rise=1 from=26u
+meas tran t_b1r when v(bph1)=hv rise=1 from=26u
+meas tran t_b1bf when v(bph1_b)=hv fall=1 from=26u
+meas tran t_b1f when v(bph1)=hv fall=1 from=38u
+meas tran t_b1br when v(bph1_b)=hv rise=1 from=38u
+meas tran t_b2r when v(bph2)=hv rise=1 from=38u
+meas tran t_b2bf when v(bph2_b)=hv fall=1 from=38u
 meas tran i_vdd avg i(vdut) from=2.5u to=27.5u
 meas tran i_vddl avg i(vddl) from=2.5u to=27.5u
 let d_r = (((t_2f + t_2br - abs(t_2f - t_2br))/2) - t_cr) * 1e9
@@ -106,7 +125,19 @@ let edge_ns = (edge_ns + e_1br + abs(edge_ns - e_1br))/2
 let edge_ns = (edge_ns + e_2r + abs(edge_ns - e_2r))/2
 let edge_ns = (edge_ns + e_2bf + abs(edge_ns - e_2bf))/2
 let edge_ns = edge_ns * 1e9
+* buffer: outgoing pair after each edge, its skew, non-overlap and stagger from the CTIA
+let bd_r = (((t_b2f + t_b2br - abs(t_b2f - t_b2br))/2) - t_cr) * 1e9
+let bd_f = (((t_b1f + t_b1br - abs(t_b1f - t_b1br))/2) - t_cf) * 1e9
+let bn_r = (((t_b1r + t_b1bf - abs(t_b1r - t_b1bf))/2) - ((t_b2f + t_b2br + abs(t_b2f - t_b2br))/2)) * 1e9
+let bn_f = (((t_b2r + t_b2bf - abs(t_b2r - t_b2bf))/2) - ((t_b1f + t_b1br + abs(t_b1f - t_b1br))/2)) * 1e9
+let buffer_delay_ns = (bd_r + bd_f - abs(bd_r - bd_f))/2
+let buffer_skew_ns = abs(bd_r - bd_f)
+let buffer_nonoverlap_ns = (bn_r + bn_f - abs(bn_r - bn_f))/2
+let st_r = bd_r - flip_r
+let st_f = bd_f - flip_f
+let stagger_ns = (st_r + st_f - abs(st_r - st_f))/2
 let supply_ua = (abs(i_vdd) + abs(i_vddl)) * 1e6
 print delay_ns delay_max_ns flip_rise_ns flip_fall_ns skew_ns nonoverlap_ns edge_ns supply_ua
+print buffer_delay_ns buffer_skew_ns buffer_nonoverlap_ns stagger_ns
 .endc
 .end

@@ -91,10 +91,18 @@ foreach vo 1.5 0.4 2.55
   set i0a = "$&tmp"
   let tmp = i(vholdb)
   set i0b = "$&tmp"
-  repeat 6
+  * Stop once the holds carry under 2 nA together, at most six steps
+  * Keep the count in shell variables, since each op starts a new plot
+  set steps = 0
+  set held = 1
+  while ($steps lt 6) & ($held gt 0)
+    let tmp = $steps + 1
+    set steps = "$&tmp"
     alter vholda dc = $v1a
     alter vholdb dc = $v1b
     op
+    let tmp = (abs(i(vholda)) + abs(i(vholdb))) ge 2n
+    set held = "$&tmp"
     let tmp = i(vholda)
     set i1a = "$&tmp"
     let di = ($i1a) - ($i0a)
@@ -114,6 +122,7 @@ foreach vo 1.5 0.4 2.55
       set v1b = "$&vn"
     end
   end
+  echo "state $state, out $vo V: $steps secant steps"
   alter vholda dc = $v1a
   alter vholdb dc = $v1b
   op

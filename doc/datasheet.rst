@@ -2,8 +2,8 @@ Zero-bias readout channel
 =========================
 
 The channel reads one photovoltaic van der Waals infrared detector with no bias across it. A chopper-stabilised
-CTIA integrates the detector current onto a 14 pF cap_cmim for 800 us. A two-stage buffer, chopped like the CTIA,
-follows the CTIA's virtual ground (det) and forces the detector's far terminal (det_far) through a switch whose
+CTIA integrates the detector current onto a 14 pF cap_cmim for 800 us. A two-stage buffer, chopped like the CTIA on
+phases that flip 1.4 us after the CTIA's, follows the CTIA's virtual ground (det) and forces the detector's far terminal (det_far) through a switch whose
 drop sits inside the buffer's loop, so the detector sees only the buffer's residual offset. At power-up the channel trims that offset itself
 with a six-step SAR search, and then runs frames of 33 clock periods. A passive switched-capacitor low-pass and a
 CDS stage deliver the frame result on out. All figures here come from the schematic. No block is drawn yet.
@@ -74,7 +74,9 @@ After the sixth decision cal_done rises, S_far closes and frames start at the ne
 period the CTIA is reset with Cint precharged to about 0.8 V, out holds the last result with out_valid high
 for the first half, and C1, C2 and out are clamped for the second half. While the CDS is clamped the low-pass
 is bypassed, so it reaches the CTIA's reset level before the clamp opens and no part of a frame carries into
-the next. Photocurrent leaving det ramps the output up, and out moves from vref by 0.80 of the CTIA output's
+the next. The buffer flips once det has settled from the CTIA's flip, so the step of det between the CTIA's
+chopper states, which grows with the photocurrent, is followed and averages away over each period.
+Photocurrent leaving det ramps the output up, and out moves from vref by 0.80 of the CTIA output's
 change over the 800 us of integration.
 
 Performance

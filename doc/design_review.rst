@@ -235,3 +235,17 @@ column says what has been run on the schematic so far. A row that says
      - startup with rst_n released 100 ns before a rising edge
      - window run in the CI run at the bench's release phase. The release
        before an edge is not run
+   * - F3
+     - major
+     - A buffer chopped on the CTIA's own phases turns the CTIA's step at
+       det between chopper states (62 uV at 10 nA, from the low-pass load
+       in ph1 alone) into an offset across the detector that grows with
+       the photocurrent. The frame's gain error was 1.25 to 1.43%.
+     - clkgen drives the buffer on its own phases, 1.8 us after each clk
+       edge and 1.4 us after the CTIA's flip, with the same delay after
+       both edges, so a calibration window of one period still holds equal
+       times of both buffer states.
+     - frame bench, integrates rows; clkgen bench, buffer_delay_ns,
+       buffer_skew_ns and stagger_ns
+     - frame run at typical, gain error 0.10% and INL 0.17% of full scale;
+       the CI run gives the three corners

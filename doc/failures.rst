@@ -222,3 +222,30 @@ the fix that stands in the sources now.
      - The script wrote the photocurrent's parameter before the body's
        default, and the last definition holds.
      - The parameters follow the body, and a test checks the order.
+   * - buffer and clkgen
+     - The frame's gain error was 1.25 to 1.43% against 1%. At 10 nA the
+       average of V(det_far) - V(det) rose by about 0.1 uV each period as
+       the ramp went on, with or without the supply ripple.
+     - The CTIA's virtual ground steps by 62 uV between its chopper states
+       at 10 nA, because the low-pass loads the CTIA in ph1 alone. The
+       buffer flipped at the same instants, so each flip's transient met
+       det's step in a fixed polarity and left an offset across the
+       detector. With either block held in one state the offset stayed
+       flat. Two sampling capacitors taking turns removed the step but not
+       the offset.
+     - clkgen makes a second set of phases for the buffer from its latch,
+       1.8 us after each clk edge, 1.4 us after the CTIA's flip. The
+       buffer follows det's step and averages it away over the period. The
+       gain error is 0.10% at typical.
+   * - startup bench
+     - With ngspice's default truncation tolerance (set xtrtol=7) the
+       startup bench stops with a step too small at the chopper flips,
+       first at 7.7 us, and the last node named is vref.
+     - Not found. The stop follows each flip that clkgen makes, not the
+       supply ramp: with the first clk edge moved after the ramp it stops at
+       the next flip. Ideal resistors in clkgen's RC delays carry it past
+       two flips and it stops at the third, and 50 fF on the latch's nodes
+       moves the stop into the supply ramp at 2.5 us. The frame bench, whose
+       phases come from bench sources, runs at that tolerance.
+     - None yet. The startup bench keeps the tolerance of 1 that XSPICE
+       sets, at about 1.6 CPU-seconds per simulated us.

@@ -10,8 +10,8 @@
 * Bias every block
 XBIAS vdd vss ib_ctia ib_buf ib_dac ib_cmp bias_gen
 
-* Make the chopper phases
-XCLOCK clk ph1 ph1_b ph2 ph2_b vdd vddl vss clkgen
+* Make the chopper phases, the buffer's 1.5 us after the CTIA's
+XCLOCK clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd vddl vss clkgen
 
 * Shift the control lines up
 XUP0 trim0 b0 b0_b vddl vdd vss level_up
@@ -41,7 +41,7 @@ XCDS lpf_out out vref track_h track_hb clamp_h clamp_hb vdd vss cds
 XCMP out vref strobe_h cmp ib_cmp vdd vddl vss comparator
 
 * Hold the detector's far terminal at det
-XBUF det sense force trimp trimn ib_buf ph1 ph1_b ph2 ph2_b vdd vss buffer
+XBUF det sense force trimp trimn ib_buf bph1 bph1_b bph2 bph2_b vdd vss buffer
 XDAC b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half_h half_hb trimp trimn vref ib_dac vdd vss trim_dac
 XCAL force sense det_far det cal_h cal_hb vdd vss cal_switch
 

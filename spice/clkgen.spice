@@ -6,7 +6,11 @@
 * come from a rising RC edge through the same devices and share one delay. The latch sets on the
 * delayed rising edge of clk and resets on that of its complement.
 * ph1 high (straight) while the delayed clk is high; ph2 high (crossed) while it is low.
-.subckt clkgen clk ph1 ph1_b ph2 ph2_b vdd vddl vss
+* The buffer's phases bph1 and bph2 repeat the same chain from the latch, about 1.5 us later.
+* Flipping the buffer at the same instant as the CTIA turns the CTIA's step at det, which
+* grows with the photocurrent, into an offset across the detector, a gain error of about 1%.
+* A buffer that flips once det has settled follows the step and averages it away.
+.subckt clkgen clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd vddl vss
 
 * clk complement on VDDL
 * invert clk for the shifter
@@ -106,6 +110,72 @@ xo3_p ph2_b b vdd vdd sg13_hv_pmos w=2u l=1u
 xo4_n ph2 ph2_b vss vss sg13_hv_nmos w=1u l=1u
 xo4_p ph2 ph2_b vdd vdd sg13_hv_pmos w=2u l=1u
 
+* buffer phases: the same chain again from the latch
+* rising-edge delay of sd, about 1.5 us
+* set tau near 2.5 us with 5 pF
+xrec sd rcc vss rppd w=0.5u l=960u
+xcec rcc vss cap_cmim w=57.7u l=57.7u
+* discharge at once when sdb rises
+xqc_n rcc sdb vss vss sg13_hv_nmos w=1u l=0.45u
+* square the RC edge; long L limits crossing current
+xsc1_n sqc rcc vss vss sg13_hv_nmos w=0.5u l=2u
+xsc1_p sqc rcc vdd vdd sg13_hv_pmos w=1u l=2u
+xsc2_n rc sqc vss vss sg13_hv_nmos w=1u l=0.45u
+xsc2_p rc sqc vdd vdd sg13_hv_pmos w=2u l=0.45u
+
+* rising-edge delay of sdb, the same devices
+xred sdb rcd vss rppd w=0.5u l=960u
+xced rcd vss cap_cmim w=57.7u l=57.7u
+xqd_n rcd sd vss vss sg13_hv_nmos w=1u l=0.45u
+xsd1_n sqd rcd vss vss sg13_hv_nmos w=0.5u l=2u
+xsd1_p sqd rcd vdd vdd sg13_hv_pmos w=1u l=2u
+xsd2_n rd sqd vss vss sg13_hv_nmos w=1u l=0.45u
+xsd2_p rd sqd vdd vdd sg13_hv_pmos w=2u l=0.45u
+
+* latch: td = nor(rd, tdb), tdb = nor(rc, td)
+xlc_p1 nlc1 rd vdd vdd sg13_hv_pmos w=4u l=0.45u
+xlc_p2 td tdb nlc1 vdd sg13_hv_pmos w=4u l=0.45u
+xlc_n1 td rd vss vss sg13_hv_nmos w=1u l=0.45u
+xlc_n2 td tdb vss vss sg13_hv_nmos w=1u l=0.45u
+xld_p1 nld1 rc vdd vdd sg13_hv_pmos w=4u l=0.45u
+xld_p2 tdb td nld1 vdd sg13_hv_pmos w=4u l=0.45u
+xld_n1 tdb rc vss vss sg13_hv_nmos w=1u l=0.45u
+xld_n2 tdb td vss vss sg13_hv_nmos w=1u l=0.45u
+
+* non-overlap: c = nor(tdb, dd), d = nor(td, cd)
+xnc_p1 nc1 tdb vdd vdd sg13_hv_pmos w=4u l=0.45u
+xnc_p2 c dd nc1 vdd sg13_hv_pmos w=4u l=0.45u
+xnc_n1 c tdb vss vss sg13_hv_nmos w=1u l=0.45u
+xnc_n2 c dd vss vss sg13_hv_nmos w=1u l=0.45u
+xnd_p1 nd1 td vdd vdd sg13_hv_pmos w=4u l=0.45u
+xnd_p2 d cd nd1 vdd sg13_hv_pmos w=4u l=0.45u
+xnd_n1 d td vss vss sg13_hv_nmos w=1u l=0.45u
+xnd_n2 d cd vss vss sg13_hv_nmos w=1u l=0.45u
+
+* non-overlap delays, about 40 ns each
+xdc1_n ci c vss vss sg13_hv_nmos w=1u l=0.45u
+xdc1_p ci c vdd vdd sg13_hv_pmos w=2u l=0.45u
+xrdc ci crc vss rppd w=0.5u l=115u
+xcdc crc vss cap_cmim w=25.8u l=25.8u
+xdc2_n cd crc vss vss sg13_hv_nmos w=1u l=0.45u
+xdc2_p cd crc vdd vdd sg13_hv_pmos w=2u l=0.45u
+xdd1_n di d vss vss sg13_hv_nmos w=1u l=0.45u
+xdd1_p di d vdd vdd sg13_hv_pmos w=2u l=0.45u
+xrdd di drc vss rppd w=0.5u l=115u
+xcdd drc vss cap_cmim w=25.8u l=25.8u
+xdd2_n dd drc vss vss sg13_hv_nmos w=1u l=0.45u
+xdd2_p dd drc vdd vdd sg13_hv_pmos w=2u l=0.45u
+
+* drive the buffer's chopper gates
+xo5_n bph1_b c vss vss sg13_hv_nmos w=1u l=1u
+xo5_p bph1_b c vdd vdd sg13_hv_pmos w=2u l=1u
+xo6_n bph1 bph1_b vss vss sg13_hv_nmos w=1u l=1u
+xo6_p bph1 bph1_b vdd vdd sg13_hv_pmos w=2u l=1u
+xo7_n bph2_b d vss vss sg13_hv_nmos w=1u l=1u
+xo7_p bph2_b d vdd vdd sg13_hv_pmos w=2u l=1u
+xo8_n bph2 bph2_b vss vss sg13_hv_nmos w=1u l=1u
+xo8_p bph2 bph2_b vdd vdd sg13_hv_pmos w=2u l=1u
+
 * wire load estimates
 * wire load estimate
 cw_rca rca vss 10f
@@ -115,4 +185,12 @@ cw_rcb rcb vss 10f
 cw_a a vss 5f
 * wire load estimate
 cw_b b vss 5f
+* wire load estimate
+cw_rcc rcc vss 10f
+* wire load estimate
+cw_rcd rcd vss 10f
+* wire load estimate
+cw_c c vss 5f
+* wire load estimate
+cw_d d vss 5f
 .ends clkgen

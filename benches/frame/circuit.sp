@@ -6,7 +6,8 @@
 * control line and its complement come from bench sources at the supply's
 * level with 5 ns edges through 500 ohm, as a level shifter drives them, and
 * the chopper phases from bench sources with 10 ns edges through 500 ohm,
-* flipping 300 ns after each clk edge with a 40 ns gap, as clkgen does.
+* flipping 300 ns after each clk edge with a 40 ns gap, and the buffer's
+* 1.8 us after the edge, as clkgen does.
 * Every run starts from a 10 us supply ramp with the CTIA in reset and the CDS
 * clamped, since the operating point of the core does not converge from
 * scratch. The release at E1 opens both, and E33 = E1 + 800 us ends the frame
@@ -36,6 +37,17 @@ rph1 ph1_src ph1 500
 rph1b ph1b_src ph1_b 500
 rph2 ph2_src ph2 500
 rph2b ph2b_src ph2_b 500
+
+* Drive the buffer's phases
+* They flip at 14.3 us + k 12.5 us, 1.5 us after the CTIA's.
+vbph1 bph1_src 0 pulse(0 {vdd} 14.32u 10n 10n 12.45u 25u)
+vbph1b bph1b_src 0 pulse({vdd} 0 14.32u 10n 10n 12.45u 25u)
+vbph2 bph2_src 0 pulse({vdd} 0 14.28u 10n 10n 12.53u 25u)
+vbph2b bph2b_src 0 pulse(0 {vdd} 14.28u 10n 10n 12.53u 25u)
+rbph1 bph1_src bph1 500
+rbph1b bph1b_src bph1_b 500
+rbph2 bph2_src bph2 500
+rbph2b bph2b_src bph2_b 500
 
 * Drive the frame controls
 * High lines follow the supply ramp. rst, pre and clamp fall at E1 and track
@@ -92,7 +104,7 @@ xctia det vref integrator ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd 0 
 xlpf integrator lpf_out ph1 ph1_b ph2 ph2_b cal cal_b clamp clamp_b vdd 0 lpf
 xcds lpf_out out vref track track_b clamp clamp_b vdd 0 cds
 xcmp out vref strobe cmp ib_cmp vdd vddl 0 comparator
-xbuf det sense force trimp trimn ib_buf ph1 ph1_b ph2 ph2_b vdd 0 buffer
+xbuf det sense force trimp trimn ib_buf bph1 bph1_b bph2 bph2_b vdd 0 buffer
 xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn vref ib_dac vdd 0 trim_dac
 xcal force sense det_far det cal cal_b vdd 0 cal_switch
 

@@ -3,8 +3,8 @@
 This is hard IP for reading one photovoltaic van der Waals infrared detector at zero bias, on IHP SG13G2 with
 sg13_hv MOS, a 3.0 to 3.6 V analog supply, 1.2 V logic and −20 to 85 °C. A capacitive transimpedance amplifier
 (CTIA) on a chopper-stabilised folded-cascode OTA integrates the detector current onto a 14 pF cap_cmim. A two-stage
-Miller buffer, chopped like the CTIA, holds the detector's far terminal at the CTIA's virtual ground, so the detector
-sees only the buffer's residual offset. At power-up a six-step SAR search over a trim DAC on that buffer nulls the offset, with the CTIA and a
+Miller buffer, chopped like the CTIA but on its own phases 1.4 µs after the CTIA's flips, holds the detector's far
+terminal at the CTIA's virtual ground, so the detector sees only the buffer's residual offset. At power-up a six-step SAR search over a trim DAC on that buffer nulls the offset, with the CTIA and a
 StrongARM comparator finding its sign. A passive switched-capacitor low-pass and a CDS stage form the output, and
 control logic on the 1.2 V supply runs the calibration and the 33-period frames.
 
@@ -16,7 +16,7 @@ control logic on the 1.2 V supply runs the calibration and the 33-period frames.
          │  chopped (-) ◄── sense ◄─────────┘                                   logic (clk, rst_n)
          └── S_cal ── R_cal ── buffer force node (calibration)                 trim[5:0], phases
    trim_dac (+ level_up) ── trim current into the buffer's first stage, after its output chopper
-   bias_gen feeds every block. clkgen makes the chopper phases of the CTIA and the buffer from clk.
+   bias_gen feeds every block. clkgen makes the chopper phases of the CTIA and, 1.4 µs later, of the buffer from clk.
 ```
 
 ## Results
@@ -57,8 +57,9 @@ outside CI, without mismatch unless the row says otherwise.
 | buffer first-stage offset sigma, 20 seeds | ≤ 0.3 mV | 236 µV | | |
 | buffer white noise | ≤ 12 nV/√Hz | 10.4 nV/√Hz | 9.8 nV/√Hz | 11.0 nV/√Hz |
 | buffer supply current | ≤ 130 µA | 118 µA | 93 µA | 156 µA, over |
-| clkgen flip skew between clk edges | ≤ 50 ns | 0.25 ns | 0.73 ns | 0.08 ns |
-| clkgen non-overlap with both choppers | ≥ 20 ns | 37.0 ns | 36.4 ns | 37.4 ns |
+| clkgen flip skew between clk edges, CTIA and buffer phases | ≤ 50 ns | 0.25 ns | 0.73 ns | 0.09 ns |
+| clkgen non-overlap, CTIA and buffer phases | ≥ 20 ns | 37.5 / 37.3 ns | 36.9 / 36.8 ns | 37.9 / 37.7 ns |
+| buffer flip after the CTIA's flip | | 1.42 µs | 1.39 µs | 1.43 µs |
 | CDS gain with the 2 pF load | ≥ 0.8 | 0.801 | 0.800 | 0.801 |
 | buffer residual at code 100000 with half high, DC | | −10.3 µV | −10.0 µV | −10.4 µV |
 
