@@ -10,7 +10,9 @@ Channel start-up and calibration
 .param release_time={release_at}
 .include $ROOT/benches/startup_circuit.inc
 
-.option method=gear reltol=1e-4
+* cshunt puts 1 fF from every node to ground, less than any node's wiring. Without
+* it some mismatch seeds stop with a step too small in the supply ramp near 3 us.
+.option method=gear reltol=1e-4 cshunt=1e-15
 .control
 set num_threads=1
 save v(det) v(det_far) v(xchan.xcore.force) v(cal_done) v(vddl) v(out) v(xchan.integrator)

@@ -94,7 +94,7 @@ lists what is not met.
      - schematic
    * - bias after calibration
      - 150 uV
-     - 0.8 to 32.2 uV over six mismatch seeds at each of three corners
+     - 0.4 to 24.4 uV over six mismatch seeds at typical and fast_hot and five at slow_cold
    * - calibration done after the supply is valid
      - 350 us
      - 322.4 us
@@ -106,12 +106,12 @@ lists what is not met.
      - 37.0 dB, worse chopper state
    * - integrated output at 10 nA against I T / Cint
      - 1 %
-     - 1.43 %, not met
+     - 0.104 % (0.056 to 0.104 % over the three corners)
    * - integral nonlinearity, 0 to 20 nA
      - 0.5 % FS
-     - 0.205 %
+     - 0.174 %
    * - power, both supplies
      - 1.1 mW
-     - 0.70 mW
+     - 0.71 mW
 
 .. image:: startup.png

@@ -129,8 +129,9 @@ column says what has been run on the schematic so far. A row that says
      - inl row with the residual bias at -105 and +105 uV
      - run at slow_cold without mismatch (benches/review_residual.sp, the
        residual as a 6.3 nA current of either sign): the CTIA output spans
-       0.64 V (0 nA, -105 uV) to 2.77 V (20 nA, +105 uV). At the top the
-       PMOS cascode leaves saturation, a Vds margin of -27 mV. Missed: the
+       0.63 V (0 nA, -105 uV) to 2.78 V (20 nA, +105 uV), rerun with the
+       buffer on its own phases. At the top the PMOS cascode leaves
+       saturation, a Vds margin of -32 mV. Missed: the
        ramp starts at 0.77 to 0.86 V, and the input choppers' injection
        adds about 1.2 nA to the dark current. Listed in signoff/pending
    * - C2
@@ -154,11 +155,13 @@ column says what has been run on the schematic so far. A row that says
      - out holds with out_valid high for the first half of the reset
        period, then C1, C2 and out are clamped together.
      - a 20 nA frame followed by a 0 nA frame
-     - run at typical without mismatch (benches/review_bright_dark.sp, 20 nA
-       then two dark frames): the dark frame after the bright one reads
-       0.045 % of full scale (0.887 V) from the dark frame after a dark one,
-       against 0.1 %. out moves 4.8 mV peak to peak in the first half of the
-       reset period. Not run at slow_cold and fast_hot
+     - run at the three corners without mismatch, with the buffer on its
+       own phases (benches/review_bright_dark.sp, 20 nA then two dark
+       frames): the dark frame after the bright one reads 0.058, 0.058 and
+       0.031 % of full scale from the dark frame after a dark one at
+       typical, slow_cold and fast_hot, against 0.1 %. out moves 4.8, 5.6
+       and 4.2 mV peak to peak in the first half of the reset period, so it
+       does not hold. Open, listed in signoff/pending
    * - Q1
      - critical
      - A folded-cascode first stage with an NMOS second stage balances 1.75 V
@@ -247,5 +250,6 @@ column says what has been run on the schematic so far. A row that says
        times of both buffer states.
      - frame bench, integrates rows; clkgen bench, buffer_delay_ns,
        buffer_skew_ns and stagger_ns
-     - frame run at typical, gain error 0.10% and INL 0.17% of full scale;
-       the CI run gives the three corners
+     - run in the CI run of commit 138ea48: gain error 0.104, 0.089 and
+       0.056% and INL 0.17, 0.15 and 0.20% of full scale at typical,
+       slow_cold and fast_hot; clkgen stagger 1.39 to 1.43 us

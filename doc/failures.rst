@@ -249,3 +249,14 @@ the fix that stands in the sources now.
        phases come from bench sources, runs at that tolerance.
      - None yet. The startup bench keeps the tolerance of 1 that XSPICE
        sets, at about 1.6 CPU-seconds per simulated us.
+   * - startup bench
+     - After clkgen gained the buffer's phases, two of the six slow_cold
+       seeds stopped with a step too small in the supply ramp, at 3.2 and
+       3.6 us, and the run without mismatch at typical stopped at 2.8 us.
+     - Not found. The stops fall where the supply passes about 1 V and the
+       devices turn on, and which seed stops changes with any small change
+       of the circuit.
+     - ngspice's cshunt adds 1 fF from every node to ground. It carries
+       both seeds and the run without mismatch through, and moves the
+       typical figures by under 1 uV, but seed 2 of slow_cold then stops at
+       3.6 us. That run stays listed in signoff/pending.

@@ -28,13 +28,13 @@ none comes from a model.
 
 | row | limit | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| bias after calibration, six mismatch seeds | ≤ 150 µV | 5.4 to 32.2 µV | 0.8 to 11.6 µV | 4.8 to 31.3 µV | CI run |
-| bias before trim, reported, six seeds | | 13.6 to 40.2 µV | 14.3 to 40.5 µV | 27.0 to 39.9 µV | CI run |
+| bias after calibration, six mismatch seeds | ≤ 150 µV | 0.4 to 24.4 µV | 5.3 to 14.3 µV, five seeds | 3.0 to 20.3 µV | CI run, slow_cold rerun |
+| bias before trim, reported, six seeds | | 8.8 to 43.4 µV | 10.8 to 44.3 µV, five seeds | 23.2 to 41.3 µV | CI run, slow_cold rerun |
 | calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs | CI run |
-| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 1.43 %, missed | 1.25 %, missed | 1.41 %, missed | CI run |
-| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.205 % | 0.226 % | 0.217 % | CI run |
-| integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.093 % | 0.136 % | 0.034 % | CI run |
-| V(det_far) − V(det) at 20 nA, residual bias | | −30.4 µV | −36.1 µV | −20.3 µV | CI run |
+| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.104 % | 0.089 % | 0.056 % | CI run |
+| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.174 % | 0.154 % | 0.200 % | CI run |
+| integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.015 % | 0.010 % | 0.008 % | CI run |
+| V(det_far) − V(det) at 20 nA, residual bias | | −29.1 µV | −35.2 µV | −17.9 µV | CI run |
 | noise over one frame, estimate from .noise | ≤ 50 pA | 16.0 pA | 15.2 pA | 17.0 pA | CI run |
 | buffer noise at 1 Hz, choppers standing still | | 767 nV/√Hz | 707 nV/√Hz | 840 nV/√Hz | CI run |
 | buffer supply rejection at 100 kHz, worse chopper state | ≥ 26 dB | 37.0 dB | 37.3 dB | 36.8 dB | CI run |
@@ -42,7 +42,7 @@ none comes from a model.
 | buffer loop phase margin, both chopper states | ≥ 45° | 70.0° | 68.1° | 70.3° | CI run |
 | trim DAC reference loop phase margin | ≥ 45° | 85.6° | 85.5° | 85.7° | CI run |
 | bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs | CI run |
-| power, both supplies | ≤ 1.1 mW | 0.70 mW | | | CI run |
+| power, both supplies | ≤ 1.1 mW | 0.71 mW | | | CI run |
 | logic outputs unknown after reset | 0 | 0 | | | CI run |
 | buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught | CI run |
 
@@ -53,7 +53,7 @@ outside CI, without mismatch unless the row says otherwise.
 |---|---|---|---|---|
 | trim LSB | 16 to 25 µV | 20.4 µV | 19.9 µV | 20.9 µV |
 | trim range below and above the middle code | ≥ 500 µV | 654 / 634 µV | 636 / 616 µV | 668 / 647 µV |
-| buffer systematic average offset, choppers and ripple on | ≤ 50 µV | 14.3 µV | 18.2 µV | 12.7 µV |
+| buffer systematic average offset, choppers and ripple on | ≤ 50 µV | 14.7 µV | 19.3 µV | 12.8 µV |
 | buffer first-stage offset sigma, 20 seeds | ≤ 0.3 mV | 236 µV | | |
 | buffer white noise | ≤ 12 nV/√Hz | 10.4 nV/√Hz | 9.8 nV/√Hz | 11.0 nV/√Hz |
 | buffer supply current | ≤ 130 µA | 118 µA | 93 µA | 156 µA, over |
@@ -63,11 +63,31 @@ outside CI, without mismatch unless the row says otherwise.
 | CDS gain with the 2 pF load | ≥ 0.8 | 0.801 | 0.800 | 0.801 |
 | buffer residual at code 100000 with half high, DC | | −10.3 µV | −10.0 µV | −10.4 µV |
 
-The CI run is `.ci/run` on a clean clone of commit d0d4d43, which runs `signoff run signoff/channel.toml` whole
-and ended SIGNOFF OPEN. The run of commit 1fdd1c4 before it gave the same figures. Rows that are not met, and every part that is not built yet, stand in `signoff/pending` with
-their best figure and reason. The integrated output misses by 0.25 to 0.43 points because V(det_far) − V(det)
-moves by about 2 µV over a 10 nA frame with the chopped buffer, which sends 1.2 % of the photocurrent through the
-detector's resistance. The buffer draws 156 µA at fast_hot because bias_gen's output rises to 6.8 µA there.
+The CI run is `.ci/run` on a clean clone of commit 138ea48, which runs `signoff run signoff/channel.toml`
+whole. It ended SIGNOFF FAIL, because two of the six slow_cold seeds of the startup bench stopped with a step too
+small in the supply ramp, at 3.2 and 3.6 µs. The startup bench then got ngspice's `cshunt` of 1 fF on every node,
+which carries both seeds and the run without mismatch past the ramp, and its six slow_cold seeds were rerun with
+`signoff sim` (the slow_cold rerun in the table). In that rerun seed 2 stopped at 3.6 µs instead, so the
+slow_cold figures hold five seeds. The cshunt moved the typical figures by under 1 µV. CI has not been run again
+on that commit. Rows that are not met,
+and every part that is not built yet, stand in `signoff/pending` with their best figure and reason. The buffer
+draws 156 µA at fast_hot because bias_gen's output rises to 6.8 µA there.
+
+The crossings ran each block's shortest bench once without mismatch, with `signoff sim benches/blocks.toml`
+outside CI, while the CI run shared the machine. slow_hot is ss at 3.0 V and 85 °C, fast_low is ff at 3.0 V,
+ss_crossed is ss with res bcs and cap wcs, and ff_crossed is ff with res wcs and cap bcs. The clkgen bench at
+slow_hot ran out of its 30 minutes and gave no figure. The startup bench with an unlocked ripple was not run.
+
+| crossing | clkgen skew, non-overlap, stagger | buffer systematic offset, current | trim LSB, range | CDS gain |
+|---|---|---|---|---|
+| slow_hot | no figure, timed out | 13.4 µV, 116 µA | 22.2 µV, −709 / +687 µV | 0.798, under 0.8 |
+| fast_low_cold | 0.49 ns, 35.7 ns, 1.36 µs | 16.9 µV, 121 µA | 19.3 µV, −617 / +598 µV | 0.803 |
+| fast_low_hot | 0.01 ns, 38.2 ns, 1.45 µs | 13.6 µV, 151 µA, over | 21.5 µV, −686 / +665 µV | 0.801 |
+| ss_crossed | 0.53 ns, 38.3 ns, 1.43 µs | 13.6 µV, 137 µA, over | 20.7 µV, −663 / +642 µV | 0.803 |
+| ff_crossed | 0.22 ns, 36.6 ns, 1.38 µs | 8.7 µV, 140 µA, over | 16.2 µV, −517 / +501 µV | 0.797, under 0.8 |
+
+The level shifter and the comparator ran at sf_cold and fs_cold (VDDL 1.08 V, VDD 3.6 V, −20 °C). The shifter
+flips in 4.3 and 4.6 ns, and the comparator decides every strobe of its bench at both.
 
 ![Power-up calibration](doc/startup.png)
 
@@ -117,24 +137,26 @@ Run the tests:
 
 ## CPU time
 
-The table gives the CPU seconds of each bench in the CI run of commit d0d4d43, read from its ngspice processes every
+The table gives the CPU seconds of each bench in the CI run of commit 138ea48, read from its ngspice processes every
 5 s, so a figure can be up to 5 s short for each run. The buffer_loop figure includes the planted fault's runs. The
-bias_start and logic benches took less than 5 s a run. The whole run took 22,209 CPU-seconds (`time` on
-`.ci/run`), 54 minutes on 8 cores. That misses the budget of 12,000 CPU-seconds, and on 2 cores it would take
-about 3.1 hours against the 120 minutes that a CI run may take. The frame bench fell from 15,198 to 6,489 CPU-seconds
-with the signal path alone, bench phases and no repeats, while startup rose from 8,490 to 12,750 with the chopped
-buffer and the new clkgen. KLU and reltol 3e-4 stopped the runs with a step too small, so neither is used.
+bias_start and logic benches took less than 5 s a run. Two slow_cold startup runs stopped at about 3 µs, so that
+figure holds four whole runs. The whole run took 23,052 CPU-seconds (`time` on `.ci/run`, user and system), 64
+minutes on 8 cores while review runs shared the machine. That misses the budget of 12,000 CPU-seconds, and on 2
+cores it would take about 3.2 hours against the 120 minutes that a CI run may take. The CTIA loop bench fell from
+1,818 to 862 CPU-seconds once its secant steps end with the holds nulled. The startup bench rose from 12,750 to
+15,080 with the buffer's own chopper flips, which double the flips per period. KLU, reltol 3e-4 and ngspice's
+default truncation tolerance stop the startup runs with a step too small, so none is used.
 
 | bench | runs | typical | slow_cold | fast_hot | total |
 |---|---|---|---|---|---|
-| startup | 18 | 3635 | 5630 | 3485 | 12750 |
-| frame | 15 | 1978 | 2544 | 1967 | 6489 |
-| noise | 3 | 34 | 49 | 37 | 120 |
-| psrr | 3 | 59 | 82 | 64 | 205 |
-| power | 1 | 266 | | | 266 |
-| ctia_loop | 3 | 437 | 956 | 425 | 1818 |
-| buffer_loop | 6 | 95 | 143 | 113 | 351 |
-| dac_loop | 3 | 7 | 23 | 19 | 49 |
+| startup | 18 | 5024 | 5528 | 4528 | 15080 |
+| frame | 15 | 1836 | 2341 | 1830 | 6007 |
+| noise | 3 | 32 | 43 | 35 | 110 |
+| psrr | 3 | 50 | 77 | 60 | 187 |
+| power | 1 | 325 | | | 325 |
+| ctia_loop | 3 | 194 | 465 | 203 | 862 |
+| buffer_loop | 6 | 51 | 77 | 58 | 279 |
+| dac_loop | 3 | 5 | 20 | 17 | 42 |
 | bias_start | 3 | under 5 | under 5 | under 5 | under 15 |
 | logic | 1 | under 5 | | | under 5 |
-| all | | | | | 22209 |
+| all | | | | | 23052 |
