@@ -10,7 +10,7 @@
 * Bias every block
 XBIAS vdd vss ib_ctia ib_buf ib_dac ib_cmp bias_gen
 
-* Make the chopper phases, the buffer's 1.5 us after the CTIA's
+* Make the chopper phases, the buffer's about 1.4 us after the CTIA's
 XCLOCK clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd vddl vss clkgen
 
 * Shift the control lines up

@@ -6,7 +6,8 @@
 * come from a rising RC edge through the same devices and share one delay. The latch sets on the
 * delayed rising edge of clk and resets on that of its complement.
 * ph1 high (straight) while the delayed clk is high; ph2 high (crossed) while it is low.
-* The buffer's phases bph1 and bph2 repeat the same chain from the latch, about 1.5 us later.
+* The buffer's phases bph1 and bph2 repeat the delays and the latch from the CTIA's latch, about
+* 1.4 us later.
 * Flipping the buffer at the same instant as the CTIA turns the CTIA's step at det, which
 * grows with the photocurrent, into an offset across the detector, a gain error of about 1%.
 * A buffer that flips once det has settled follows the step and averages it away.
@@ -34,37 +35,51 @@ xb3_p lsbi lsb vdd vdd sg13_hv_pmos w=2u l=0.45u
 xb4_n lsbd lsbi vss vss sg13_hv_nmos w=1u l=0.45u
 xb4_p lsbd lsbi vdd vdd sg13_hv_pmos w=2u l=0.45u
 
-* rising-edge delay of clk, about 0.3 us
+* delay each side's rising edge, about 0.3 us
 * set tau near 0.5 us with 2 pF
-xrea lsd rca vss rppd w=0.5u l=480u
-xcea rca vss cap_cmim w=36.5u l=36.5u
-* discharge at once when the complement rises
-xqa_n rca lsbd vss vss sg13_hv_nmos w=1u l=0.45u
+xdelay_a lsd lsbd ra vdd vss clkgen_delay length=480u plate=36.5u
+xdelay_b lsbd lsd rb vdd vss clkgen_delay length=480u plate=36.5u
+
+* make the CTIA's phases
+xctia_phases ra rb sd sdb ph1 ph1_b ph2 ph2_b vdd vss clkgen_phases
+
+* delay the latch's edges again for the buffer, about 1.5 us
+* set tau near 2.5 us with 5 pF
+xdelay_c sd sdb rc vdd vss clkgen_delay length=960u plate=57.7u
+xdelay_d sdb sd rd vdd vss clkgen_delay length=960u plate=57.7u
+
+* make the buffer's phases
+xbuffer_phases rc rd td tdb bph1 bph1_b bph2 bph2_b vdd vss clkgen_phases
+.ends clkgen
+
+* Rising-edge delay: charge a cap_cmim through an rppd while in is high, discharge it at once
+* when discharge rises, and square the RC edge
+.subckt clkgen_delay in discharge out vdd vss length=480u plate=36.5u
+xr in rc vss rppd w=0.5u l={length}
+xc rc vss cap_cmim w={plate} l={plate}
+xq_n rc discharge vss vss sg13_hv_nmos w=1u l=0.45u
 * square the RC edge; long L limits crossing current
-xsa1_n sqa rca vss vss sg13_hv_nmos w=0.5u l=2u
-xsa1_p sqa rca vdd vdd sg13_hv_pmos w=1u l=2u
-* restore polarity (ra rises one delay after clk)
-xsa2_n ra sqa vss vss sg13_hv_nmos w=1u l=0.45u
-xsa2_p ra sqa vdd vdd sg13_hv_pmos w=2u l=0.45u
+xs1_n sq rc vss vss sg13_hv_nmos w=0.5u l=2u
+xs1_p sq rc vdd vdd sg13_hv_pmos w=1u l=2u
+* restore polarity (out rises one delay after in)
+xs2_n out sq vss vss sg13_hv_nmos w=1u l=0.45u
+xs2_p out sq vdd vdd sg13_hv_pmos w=2u l=0.45u
+* wire load estimate
+cw_rc rc vss 10f
+.ends clkgen_delay
 
-* rising-edge delay of the complement, the same devices
-xreb lsbd rcb vss rppd w=0.5u l=480u
-xceb rcb vss cap_cmim w=36.5u l=36.5u
-xqb_n rcb lsd vss vss sg13_hv_nmos w=1u l=0.45u
-xsb1_n sqb rcb vss vss sg13_hv_nmos w=0.5u l=2u
-xsb1_p sqb rcb vdd vdd sg13_hv_pmos w=1u l=2u
-xsb2_n rb sqb vss vss sg13_hv_nmos w=1u l=0.45u
-xsb2_p rb sqb vdd vdd sg13_hv_pmos w=2u l=0.45u
+* Phases from two delayed edges: NOR latch, NOR non-overlap with RC delays, gate drivers
+* The latch sets sd on set and resets it on reset; set and reset never overlap.
+.subckt clkgen_phases set reset sd sdb ph1 ph1_b ph2 ph2_b vdd vss
 
-* latch: sd = nor(rb, sdb), sdb = nor(ra, sd)
-* set sd on ra, reset on rb; ra and rb never overlap
-xla_p1 nla1 rb vdd vdd sg13_hv_pmos w=4u l=0.45u
+* latch: sd = nor(reset, sdb), sdb = nor(set, sd)
+xla_p1 nla1 reset vdd vdd sg13_hv_pmos w=4u l=0.45u
 xla_p2 sd sdb nla1 vdd sg13_hv_pmos w=4u l=0.45u
-xla_n1 sd rb vss vss sg13_hv_nmos w=1u l=0.45u
+xla_n1 sd reset vss vss sg13_hv_nmos w=1u l=0.45u
 xla_n2 sd sdb vss vss sg13_hv_nmos w=1u l=0.45u
-xlb_p1 nlb1 ra vdd vdd sg13_hv_pmos w=4u l=0.45u
+xlb_p1 nlb1 set vdd vdd sg13_hv_pmos w=4u l=0.45u
 xlb_p2 sdb sd nlb1 vdd sg13_hv_pmos w=4u l=0.45u
-xlb_n1 sdb ra vss vss sg13_hv_nmos w=1u l=0.45u
+xlb_n1 sdb set vss vss sg13_hv_nmos w=1u l=0.45u
 xlb_n2 sdb sd vss vss sg13_hv_nmos w=1u l=0.45u
 
 * non-overlap: a = nor(sdb, bd), b = nor(sd, ad)
@@ -100,7 +115,7 @@ xdb2_n bd brc vss vss sg13_hv_nmos w=1u l=0.45u
 xdb2_p bd brc vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * output drivers
-* drive chopper gates; L 1u gives 2 to 3 ns edges with the CTIA, buffer and LPF choppers
+* drive chopper gates; L 1u gives 2 to 3 ns edges with the choppers
 xo1_n ph1_b a vss vss sg13_hv_nmos w=1u l=1u
 xo1_p ph1_b a vdd vdd sg13_hv_pmos w=2u l=1u
 xo2_n ph1 ph1_b vss vss sg13_hv_nmos w=1u l=1u
@@ -110,87 +125,8 @@ xo3_p ph2_b b vdd vdd sg13_hv_pmos w=2u l=1u
 xo4_n ph2 ph2_b vss vss sg13_hv_nmos w=1u l=1u
 xo4_p ph2 ph2_b vdd vdd sg13_hv_pmos w=2u l=1u
 
-* buffer phases: the same chain again from the latch
-* rising-edge delay of sd, about 1.5 us
-* set tau near 2.5 us with 5 pF
-xrec sd rcc vss rppd w=0.5u l=960u
-xcec rcc vss cap_cmim w=57.7u l=57.7u
-* discharge at once when sdb rises
-xqc_n rcc sdb vss vss sg13_hv_nmos w=1u l=0.45u
-* square the RC edge; long L limits crossing current
-xsc1_n sqc rcc vss vss sg13_hv_nmos w=0.5u l=2u
-xsc1_p sqc rcc vdd vdd sg13_hv_pmos w=1u l=2u
-xsc2_n rc sqc vss vss sg13_hv_nmos w=1u l=0.45u
-xsc2_p rc sqc vdd vdd sg13_hv_pmos w=2u l=0.45u
-
-* rising-edge delay of sdb, the same devices
-xred sdb rcd vss rppd w=0.5u l=960u
-xced rcd vss cap_cmim w=57.7u l=57.7u
-xqd_n rcd sd vss vss sg13_hv_nmos w=1u l=0.45u
-xsd1_n sqd rcd vss vss sg13_hv_nmos w=0.5u l=2u
-xsd1_p sqd rcd vdd vdd sg13_hv_pmos w=1u l=2u
-xsd2_n rd sqd vss vss sg13_hv_nmos w=1u l=0.45u
-xsd2_p rd sqd vdd vdd sg13_hv_pmos w=2u l=0.45u
-
-* latch: td = nor(rd, tdb), tdb = nor(rc, td)
-xlc_p1 nlc1 rd vdd vdd sg13_hv_pmos w=4u l=0.45u
-xlc_p2 td tdb nlc1 vdd sg13_hv_pmos w=4u l=0.45u
-xlc_n1 td rd vss vss sg13_hv_nmos w=1u l=0.45u
-xlc_n2 td tdb vss vss sg13_hv_nmos w=1u l=0.45u
-xld_p1 nld1 rc vdd vdd sg13_hv_pmos w=4u l=0.45u
-xld_p2 tdb td nld1 vdd sg13_hv_pmos w=4u l=0.45u
-xld_n1 tdb rc vss vss sg13_hv_nmos w=1u l=0.45u
-xld_n2 tdb td vss vss sg13_hv_nmos w=1u l=0.45u
-
-* non-overlap: c = nor(tdb, dd), d = nor(td, cd)
-xnc_p1 nc1 tdb vdd vdd sg13_hv_pmos w=4u l=0.45u
-xnc_p2 c dd nc1 vdd sg13_hv_pmos w=4u l=0.45u
-xnc_n1 c tdb vss vss sg13_hv_nmos w=1u l=0.45u
-xnc_n2 c dd vss vss sg13_hv_nmos w=1u l=0.45u
-xnd_p1 nd1 td vdd vdd sg13_hv_pmos w=4u l=0.45u
-xnd_p2 d cd nd1 vdd sg13_hv_pmos w=4u l=0.45u
-xnd_n1 d td vss vss sg13_hv_nmos w=1u l=0.45u
-xnd_n2 d cd vss vss sg13_hv_nmos w=1u l=0.45u
-
-* non-overlap delays, about 40 ns each
-xdc1_n ci c vss vss sg13_hv_nmos w=1u l=0.45u
-xdc1_p ci c vdd vdd sg13_hv_pmos w=2u l=0.45u
-xrdc ci crc vss rppd w=0.5u l=115u
-xcdc crc vss cap_cmim w=25.8u l=25.8u
-xdc2_n cd crc vss vss sg13_hv_nmos w=1u l=0.45u
-xdc2_p cd crc vdd vdd sg13_hv_pmos w=2u l=0.45u
-xdd1_n di d vss vss sg13_hv_nmos w=1u l=0.45u
-xdd1_p di d vdd vdd sg13_hv_pmos w=2u l=0.45u
-xrdd di drc vss rppd w=0.5u l=115u
-xcdd drc vss cap_cmim w=25.8u l=25.8u
-xdd2_n dd drc vss vss sg13_hv_nmos w=1u l=0.45u
-xdd2_p dd drc vdd vdd sg13_hv_pmos w=2u l=0.45u
-
-* drive the buffer's chopper gates
-xo5_n bph1_b c vss vss sg13_hv_nmos w=1u l=1u
-xo5_p bph1_b c vdd vdd sg13_hv_pmos w=2u l=1u
-xo6_n bph1 bph1_b vss vss sg13_hv_nmos w=1u l=1u
-xo6_p bph1 bph1_b vdd vdd sg13_hv_pmos w=2u l=1u
-xo7_n bph2_b d vss vss sg13_hv_nmos w=1u l=1u
-xo7_p bph2_b d vdd vdd sg13_hv_pmos w=2u l=1u
-xo8_n bph2 bph2_b vss vss sg13_hv_nmos w=1u l=1u
-xo8_p bph2 bph2_b vdd vdd sg13_hv_pmos w=2u l=1u
-
-* wire load estimates
-* wire load estimate
-cw_rca rca vss 10f
-* wire load estimate
-cw_rcb rcb vss 10f
 * wire load estimate
 cw_a a vss 5f
 * wire load estimate
 cw_b b vss 5f
-* wire load estimate
-cw_rcc rcc vss 10f
-* wire load estimate
-cw_rcd rcd vss 10f
-* wire load estimate
-cw_c c vss 5f
-* wire load estimate
-cw_d d vss 5f
-.ends clkgen
+.ends clkgen_phases
