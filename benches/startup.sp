@@ -8,6 +8,8 @@ Channel start-up and calibration
 .param ripple_delay={0.9u + ripple_degrees / 360 * 1u}
 .param ripple_length={ripple_period}
 .param release_time={release_at}
+* End one chopper period after cal_done for any release
+.csparam stop_time={release_time + 342u}
 .include $ROOT/benches/startup_circuit.inc
 
 * cshunt puts 1 fF from every node to ground, less than any node's wiring. Without
@@ -18,7 +20,7 @@ set num_threads=1
 save v(det) v(det_far) v(xchan.xcore.force) v(cal_done) v(vddl) v(out) v(xchan.integrator)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xchan.xcore.cmp)
 save v(xchan.ctia_rst) v(xchan.strobe)
-tran 20n 362u 0 100n
+tran 20n $&stop_time 0 100n
 rusage totcputime
 
 * Time the calibration

@@ -43,8 +43,13 @@ column says what has been run on the schematic so far. A row that says
        at least 200 ns after each edge, and the decision and reset fall on
        the falling edge between.
      - make ripple-phases: startup at 0, 90, 180 and 270 degrees of ripple
-     - run at typical without mismatch, bias 42.04 to 42.47 uV. The seed
-       with the largest CTIA offset was not run
+     - run at typical without mismatch, bias 42.04 to 42.47 uV, with the
+       buffer on the CTIA's phases. On seed 3, whose CTIA offset is the
+       largest of the six at typical (-3.13 mV), with the buffer on its own
+       phases, the bias after calibration is 21.5, 27.1, 22.0 and 49.8 uV at
+       0, 90, 180 and 270 degrees (codes 32, 35, 32 and 30), and the bias
+       before trim 40.3, 34.2, 16.5 and 34.1 uV. It moves by 28 uV, so the
+       row is missed. Listed in signoff/pending
    * - R2
      - critical
      - A sign-only six-step SAR stops a whole LSB below the null.
@@ -105,14 +110,21 @@ column says what has been run on the schematic so far. A row that says
      - tests/logic/reset_test.sv with the release phase swept over a period,
        and the startup bench with rst_n 100 ns after a rising edge
      - run, worst cal_done 322.0 us in Icarus and 322.4 us in the start-up
-       run at typical. The release 100 ns before an edge was not run
+       run at typical. With rst_n released 100 ns before a rising edge
+       (startup at typical without mismatch, release_at=44.8u) step 1 runs
+       from that edge for 25.0 us and cal_done is 322.4 us, as for the
+       release 100 ns after an edge
    * - R10
      - major
      - The CDS gain with its 2 pF load is below the sensitivity budget.
-     - C2 of 14 pF over C1 of 1 pF and the load gives 0.82.
+     - C2 of 15 pF over C1 of 0.5 pF, the load and the comparator's input
+       of about 0.5 pF gives 0.83.
      - cds gain with its load
      - run, benches/cds.sp with the 2 pF cap_cmim and the comparator's
-       input: 0.801 at typical, 0.800 at slow_cold and 0.801 at fast_hot
+       input: 0.835 at typical, 0.834 at slow_cold and 0.835 at fast_hot,
+       0.831 to 0.836 at the five crossings. With C2 at 14 pF and C1 at 1 pF
+       it read 0.797 to 0.803, because the comparator's input had been left
+       out of the ratio
    * - R11
      - major
      - The frame run was estimated at 28 CPU-minutes.
@@ -170,9 +182,9 @@ column says what has been run on the schematic so far. A row that says
      - A PMOS common-source second stage at the current density of the
        first stage's PMOS current sources.
      - buffer bench without mismatch, choppers running, middle code
-     - run, benches/buffer.sp with the ripple on: 14.3, 18.2 and 12.7 uV at
-       typical, slow_cold and fast_hot against 50 uV, about 1 uV without
-       the ripple. The crossings are not run
+     - run, benches/buffer.sp with the ripple on and the second stage at
+       20 uA: 16.8, 20.9 and 12.8 uV at typical, slow_cold and fast_hot
+       against 50 uV, and 4.0 to 18.4 uV at the five crossings
    * - Q2
      - critical
      - The CPU budget was set below what the benches must simulate.
@@ -199,7 +211,9 @@ column says what has been run on the schematic so far. A row that says
      - First-stage offset sigma at most 0.3 mV referred to the input.
      - buffer_offset over 20 seeds, and the frame bench at slow_cold with
        the residual of either sign
-     - run, sigma 236 uV over seeds 1 to 20 at typical. The headroom run is
+     - run, sigma 236 uV over seeds 1 to 20 at typical with the first bias
+       branches, 162 uV over 16 of them with the second stage at 20 uA, where
+       seeds 1, 2, 5 and 16 stop in their operating point. The headroom run is
        row C1, missed at +105 uV and 20 nA, run without mismatch
    * - Q5
      - major
@@ -236,8 +250,9 @@ column says what has been run on the schematic so far. A row that says
      - The window runs from the first fall of ctia_rst to the first strobe,
        and the bench prints nothing unless it lasts one period.
      - startup with rst_n released 100 ns before a rising edge
-     - window run in the CI run at the bench's release phase. The release
-       before an edge is not run
+     - run. In the CI run at the bench's release phase, and at typical
+       without mismatch with rst_n 100 ns before a rising edge: step 1
+       lasts 25.0 us from 44.909 us, and bias_before_trim reads 36.7 uV
    * - F3
      - major
      - A buffer chopped on the CTIA's own phases turns the CTIA's step at

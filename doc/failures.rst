@@ -246,7 +246,14 @@ the fix that stands in the sources now.
        the next flip. Ideal resistors in clkgen's RC delays carry it past
        two flips and it stops at the third, and 50 fF on the latch's nodes
        moves the stop into the supply ramp at 2.5 us. The frame bench, whose
-       phases come from bench sources, runs at that tolerance.
+       phases come from bench sources, runs at that tolerance. With the
+       tolerance of 1 kept through the supply ramp and raised to 7 at 11 us
+       (stop, set xtrtol, resume), the run at typical went through 62 us,
+       but after the CDS capacitors changed it stopped at the CTIA's flip at
+       32.7 us, and slow_cold
+       seeds 2 to 4 stopped at the CTIA's flips 20 to 58 us in. Neither
+       0.1 pS from every node, nor an ideal cap_cmim without its 55 mohm,
+       nor a step held to 10 or 15 ns carried all of them.
      - None yet. The startup bench keeps the tolerance of 1 that XSPICE
        sets, at about 1.6 CPU-seconds per simulated us.
    * - startup bench
@@ -260,3 +267,43 @@ the fix that stands in the sources now.
        both seeds and the run without mismatch through, and moves the
        typical figures by under 1 uV, but seed 2 of slow_cold then stops at
        3.6 us. That run stays listed in signoff/pending.
+   * - cds
+     - The CDS gain with its 2 pF load read 0.797 to 0.803 over the corners
+       and crossings, under 0.8 at slow_hot and ff_crossed, against 0.82 from
+       the capacitor ratio.
+     - The ratio left out the comparator's input pair, which adds 0.47 to
+       0.57 pF at out. That capacitance does not follow the MIM corner, so it
+       weighs most at cap bcs.
+     - C2 is 15 pF and C1 0.5 pF. The gain is 0.831 to 0.836 at the eight
+       corners, and C2 still sees the 2.5 pF series load that the low-pass
+       hold was sized for.
+   * - buffer
+     - The buffer drew 156 uA at fast_hot and 137 to 151 uA at three
+       crossings, against 130 uA.
+     - bias_gen's output rises to 6.8 uA at fast_hot, and the buffer took 23
+       times its input current, 40 uA of it in the second stage.
+     - The second stage runs at 20 uA and the bias branches at half their
+       current, 17.5 times the input in all. The buffer draws 70.8 to
+       119.3 uA at the eight corners, with its first stage unchanged.
+   * - buffer
+     - Halving the sinks' reference branch with a stack of narrow 2.35 um
+       devices ran the sinks 4 % high, which took back most of the saving.
+     - The narrow devices' threshold differs from that of the sinks' 9 um
+       fingers.
+     - Four 4.7 um by 10 um devices in series set the same density at
+       2.5 uA, within 2 %.
+   * - buffer
+     - With the second stage at 20 uA the phase margin fell to 45 degrees at
+       typical.
+     - The nulling resistor sits near 2/gm6, so it must follow the second
+       stage's current, and it was left at 5 kohm.
+     - It is 9.9 kohm. The margin is 75 to 78 degrees.
+   * - buffer_offset bench
+     - With the second stage at 20 uA, four of the 20 mismatch seeds stop in
+       their operating point, and every node reads NaN after gmin and
+       source stepping.
+     - Not found. ngspice's debug output shows the same NaN in the transient
+       stops of the startup bench, where the first free node, vref, is the
+       one it names. A device evaluation returns NaN on a long Newton step
+       and the solution never recovers from it.
+     - None yet. The sigma is taken over the other 16 seeds.

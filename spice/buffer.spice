@@ -13,31 +13,38 @@
 * The trim DAC's currents enter the NMOS cascode sources on the unchopped side of the folding-node
 * chopper: trimp on the diode side (current in raises out - inp), trimn on the output side (current
 * in lowers out - inp). Trim LSB per side = I_unit / gm1.
-* Currents: ib 5 uA, tail 47.5 uA, sinks 2 x 28.75 uA, cascodes 2 x 5 uA, second stage 40 uA,
-* bias branches 5 + 2.5 + 2.5 uA: 112.5 uA from vdd with the ib diode (23 x ib).
+* Currents: ib 5 uA, tail 47.5 uA, sinks 2 x 28.75 uA, cascodes 2 x 5 uA, second stage 20 uA,
+* bias branches 2.5 + 1.25 + 1.25 uA: 87.5 uA from vdd with the ib diode (17.5 x ib). Every branch
+* scales with ib, which reaches 6.8 uA at fast_hot, so the buffer draws 119 uA there.
 .subckt buffer inp inm out trimp trimn ib ph1 ph1_b ph2 ph2_b vdd vss
 
 * bias from ib (5 uA sink)
 * take ib into a diode; gm/ID 8, L 2
 xmb1 ib ib vdd vdd sg13_hv_pmos w=14u l=2u ng=2
-* mirror 5 uA for nbias
-xmb2 nbias ib vdd vdd sg13_hv_pmos w=14u l=2u ng=2
-* set sink gate; a stack like the sinks, at 5 uA
+* mirror 2.5 uA for nbias
+xmb2 nbias ib vdd vdd sg13_hv_pmos w=7u l=2u
+* set sink gate; four in series at 2.5 uA, the sinks' density
+* A 2.35u-wide pair in series instead runs the sinks 4% high from its narrow-width Vt.
 xmb3a nbias nbias nb1 vss sg13_hv_nmos w=4.7u l=10u
-xmb3b nb1 nbias vss vss sg13_hv_nmos w=4.7u l=10u
-* mirror 2.5 uA for ncasc
-xmb4 ncasc ib vdd vdd sg13_hv_pmos w=7u l=2u
+xmb3b nb1 nbias nb2 vss sg13_hv_nmos w=4.7u l=10u
+xmb3c nb2 nbias nb3 vss sg13_hv_nmos w=4.7u l=10u
+xmb3d nb3 nbias vss vss sg13_hv_nmos w=4.7u l=10u
+* mirror 1.25 uA for ncasc; L 4u for a quarter of the diode's W/L
+xmb4 ncasc ib vdd vdd sg13_hv_pmos w=7u l=4u
 * copy cascode density; Vgs of mn2
-xmb5 ncasc ncasc nx vss sg13_hv_nmos w=5u l=1u
-* set the folding nodes one long-device Vgs up, about 1.1 V
-xmb6 nx nx vss vss sg13_hv_nmos w=2.35u l=10u
-* sink 2.5 uA for pcasc
+xmb5 ncasc ncasc nx vss sg13_hv_nmos w=2.5u l=1u
+* set the folding nodes one long-device Vgs up, about 1.1 V; two in series at 1.25 uA
+xmb6 nx nx nx2 vss sg13_hv_nmos w=2.35u l=10u
+xmb6b nx2 nx vss vss sg13_hv_nmos w=2.35u l=10u
+* sink 1.25 uA for pcasc; half the nbias stack's width
 xmb7a pcasc nbias nb7 vss sg13_hv_nmos w=2.35u l=10u
-xmb7b nb7 nbias vss vss sg13_hv_nmos w=2.35u l=10u
-* set PMOS cascode sources 0.3 to 0.45 V below vdd; triode device
-xmb8 px pcasc vdd vdd sg13_hv_pmos w=1.1u l=2u
+xmb7b nb7 nbias nb8 vss sg13_hv_nmos w=2.35u l=10u
+xmb7c nb8 nbias nb9 vss sg13_hv_nmos w=2.35u l=10u
+xmb7d nb9 nbias vss vss sg13_hv_nmos w=2.35u l=10u
+* set PMOS cascode sources 0.3 to 0.45 V below vdd; triode device, L 4u at 1.25 uA
+xmb8 px pcasc vdd vdd sg13_hv_pmos w=1.1u l=4u
 * copy PMOS cascode density
-xmb9 pcasc pcasc px vdd sg13_hv_pmos w=10u l=1u
+xmb9 pcasc pcasc px vdd sg13_hv_pmos w=5u l=1u
 
 * input chopper (before the gates)
 * Ron in series with a gate adds its thermal noise to the input: NMOS near 300 ohm at 1.1 V
@@ -98,15 +105,15 @@ xmp1a ta xa vdd vdd sg13_hv_pmos w=36u l=3u ng=4
 xmp1b tb xa vdd vdd sg13_hv_pmos w=36u l=3u ng=4
 
 * second stage
-* drive out; 8x mp1's W/L at 8x its current, so o1 balances at xa; L 2u for speed
-xm6 out o1 vdd vdd sg13_hv_pmos w=192u l=2u ng=32
-* sink 40 uA; 8x the nbias stack
-xmn3 out nbias sn3 vss sg13_hv_nmos w=37.6u l=10u ng=4
-xmn3s sn3 nbias vss vss sg13_hv_nmos w=37.6u l=10u ng=4
+* drive out; 4x mp1's W/L at 4x its current, so o1 balances at xa; gm/ID 10 at 20 uA, L 2u for speed
+xm6 out o1 vdd vdd sg13_hv_pmos w=96u l=2u ng=16
+* sink 20 uA; four fingers of the nbias stack's width, two in series
+xmn3 out nbias sn3 vss sg13_hv_nmos w=18.8u l=10u ng=4
+xmn3s sn3 nbias vss vss sg13_hv_nmos w=18.8u l=10u ng=4
 
 * compensation
-* move the zero to the left half-plane near the output pole; 5 kohm, about 2/gm6
-xrz out cz vss rppd w=1u l=19.2u
+* move the zero to the left half-plane near the output pole; 9.9 kohm, about 2/gm6
+xrz out cz vss rppd w=1u l=38u
 * set GBW near gm1/(2 pi Cc), 10 pF; PSRR at 100 kHz follows GBW
 xcc o1 cz cap_cmim w=81.6u l=81.6u
 

@@ -1,8 +1,9 @@
 * Correlated double sampler
 * C2 couples the low-pass output to out while out floats, so out moves from
 * vref by the change of the input since the clamp opened, scaled by
-* C2 / (C2 + C1 + load). The clear switch of the reference design's CDS is
-* left out: node A is either tracking or floating together with out.
+* C2 / (C2 + C1 + load + comparator input). The clear switch of the reference
+* design's CDS is left out: node A is either tracking or floating together
+* with out.
 .subckt cds in out vref track track_b clamp clamp_b vdd vss
 
 * Track the input
@@ -15,9 +16,13 @@ XMCN out clamp vref vss sg13_hv_nmos w=1u l=0.5u
 XMCP out clamp_b vref vdd sg13_hv_pmos w=3u l=0.5u
 
 * Set the capacitors
-* C2 14 pF over C1 1 pF plus the 2 pF load gives a gain of 0.82.
-XC2 node_a out cap_cmim w=96.6u l=96.6u
-XC1 out vss cap_cmim w=25.8u l=25.8u
+* The comparator's input pair adds about 0.5 pF at out. It does not follow the
+* MIM corner, so the gain is lowest at cap bcs. C2 in series with C1, the load
+* and that input stays at the 2.5 pF that the low-pass hold was sized for.
+* 100 um square: 15 pF, five times C1, the load and the comparator's input
+XC2 node_a out cap_cmim w=100u l=100u
+* 18.3 um square: 0.5 pF, brings out to 3 pF so C2's series load is 2.5 pF
+XC1 out vss cap_cmim w=18.3u l=18.3u
 
 * Decouple vref locally
 * Each clamp returns the charge of out to vref, which comes through 1 kohm and

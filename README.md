@@ -47,20 +47,22 @@ none comes from a model.
 | buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught | CI run |
 
 The block figures come from the block benches of `benches/blocks.toml`, run one at a time with `signoff sim`
-outside CI, without mismatch unless the row says otherwise.
+outside CI, without mismatch unless the row says otherwise. Four of the 20 seeds of the buffer offset bench
+stopped in their operating point with a NaN at every node, so its sigma holds the other 16. With the buffer's
+earlier bias branches all 20 ran and gave 236 µV.
 
 | block figure | budget | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| trim LSB | 16 to 25 µV | 20.4 µV | 19.9 µV | 20.9 µV |
-| trim range below and above the middle code | ≥ 500 µV | 654 / 634 µV | 636 / 616 µV | 668 / 647 µV |
-| buffer systematic average offset, choppers and ripple on | ≤ 50 µV | 14.7 µV | 19.3 µV | 12.8 µV |
-| buffer first-stage offset sigma, 20 seeds | ≤ 0.3 mV | 236 µV | | |
-| buffer white noise | ≤ 12 nV/√Hz | 10.4 nV/√Hz | 9.8 nV/√Hz | 11.0 nV/√Hz |
-| buffer supply current | ≤ 130 µA | 118 µA | 93 µA | 156 µA, over |
+| trim LSB | 16 to 25 µV | 20.6 µV | 20.0 µV | 21.0 µV |
+| trim range below and above the middle code | ≥ 500 µV | 658 / 637 µV | 639 / 619 µV | 672 / 651 µV |
+| buffer systematic average offset, choppers and ripple on | ≤ 50 µV | 16.8 µV | 20.9 µV | 12.8 µV |
+| buffer first-stage offset sigma, 16 of 20 seeds | ≤ 0.3 mV | 162 µV | | |
+| buffer white noise | ≤ 12 nV/√Hz | 10.3 nV/√Hz | 9.7 nV/√Hz | 11.0 nV/√Hz |
+| buffer supply current | ≤ 130 µA | 90 µA | 71 µA | 119 µA |
 | clkgen flip skew between clk edges, CTIA and buffer phases | ≤ 50 ns | 0.25 ns | 0.73 ns | 0.09 ns |
 | clkgen non-overlap, CTIA and buffer phases | ≥ 20 ns | 37.5 / 37.3 ns | 36.9 / 36.8 ns | 37.9 / 37.7 ns |
 | buffer flip after the CTIA's flip | | 1.42 µs | 1.39 µs | 1.43 µs |
-| CDS gain with the 2 pF load | ≥ 0.8 | 0.801 | 0.800 | 0.801 |
+| CDS gain with the 2 pF load | ≥ 0.8 | 0.835 | 0.834 | 0.835 |
 | buffer residual at code 100000 with half high, DC | | −10.3 µV | −10.0 µV | −10.4 µV |
 
 The CI run is `.ci/run` on a clean clone of commit 138ea48, which runs `signoff run signoff/channel.toml`
@@ -74,20 +76,24 @@ and every part that is not built yet, stand in `signoff/pending` with their best
 draws 156 µA at fast_hot because bias_gen's output rises to 6.8 µA there.
 
 The crossings ran each block's shortest bench once without mismatch, with `signoff sim benches/blocks.toml`
-outside CI, while the CI run shared the machine. slow_hot is ss at 3.0 V and 85 °C, fast_low is ff at 3.0 V,
-ss_crossed is ss with res bcs and cap wcs, and ff_crossed is ff with res wcs and cap bcs. The clkgen bench at
-slow_hot ran out of its 30 minutes and gave no figure. The startup bench with an unlocked ripple was not run.
+outside CI. slow_hot is ss at 3.0 V and 85 °C, fast_low is ff at 3.0 V, ss_crossed is ss with res bcs and cap
+wcs, and ff_crossed is ff with res wcs and cap bcs. The buffer and CDS figures come from the buffer with its
+second stage at 20 µA and the CDS with C2 at 15 pF and C1 at 0.5 pF. The trim DAC figures and the clkgen figure at
+slow_hot were taken with that buffer. The other clkgen figures were taken before it, with the same chopper
+switches as load.
 
 | crossing | clkgen skew, non-overlap, stagger | buffer systematic offset, current | trim LSB, range | CDS gain |
 |---|---|---|---|---|
-| slow_hot | no figure, timed out | 13.4 µV, 116 µA | 22.2 µV, −709 / +687 µV | 0.798, under 0.8 |
-| fast_low_cold | 0.49 ns, 35.7 ns, 1.36 µs | 16.9 µV, 121 µA | 19.3 µV, −617 / +598 µV | 0.803 |
-| fast_low_hot | 0.01 ns, 38.2 ns, 1.45 µs | 13.6 µV, 151 µA, over | 21.5 µV, −686 / +665 µV | 0.801 |
-| ss_crossed | 0.53 ns, 38.3 ns, 1.43 µs | 13.6 µV, 137 µA, over | 20.7 µV, −663 / +642 µV | 0.803 |
-| ff_crossed | 0.22 ns, 36.6 ns, 1.38 µs | 8.7 µV, 140 µA, over | 16.2 µV, −517 / +501 µV | 0.797, under 0.8 |
+| slow_hot | 0.23 ns, 39.4 ns, 1.47 µs | 16.3 µV, 89 µA | 22.2 µV, −709 / +687 µV | 0.832 |
+| fast_low_cold | 0.49 ns, 35.7 ns, 1.36 µs | 18.4 µV, 92 µA | 19.3 µV, −617 / +598 µV | 0.836 |
+| fast_low_hot | 0.01 ns, 38.2 ns, 1.45 µs | 14.4 µV, 116 µA | 21.5 µV, −686 / +665 µV | 0.835 |
+| ss_crossed | 0.53 ns, 38.3 ns, 1.43 µs | 15.6 µV, 104 µA | 20.7 µV, −663 / +642 µV | 0.836 |
+| ff_crossed | 0.22 ns, 36.6 ns, 1.38 µs | 4.0 µV, 107 µA | 16.2 µV, −517 / +501 µV | 0.831 |
 
 The level shifter and the comparator ran at sf_cold and fs_cold (VDDL 1.08 V, VDD 3.6 V, −20 °C). The shifter
-flips in 4.3 and 4.6 ns, and the comparator decides every strobe of its bench at both.
+flips in 4.3 and 4.6 ns, and the comparator decides every strobe of its bench at both. The startup bench with
+the ripple unlocked from clk, at typical without mismatch, calibrates to 13.2 µV at 0.99 MHz and 43.9 µV at
+1.01 MHz, with cal_done at 322.4 µs in both.
 
 ![Power-up calibration](doc/startup.png)
 
