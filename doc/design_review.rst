@@ -193,8 +193,13 @@ column says what has been run on the schematic so far. A row that says
        is costed from its CPU time.
      - CPU seconds of every bench from the CI run, 12,000 in all
      - run, see the README. Missed: the CI run took more than 12,000
-       CPU-seconds. KLU and reltol 3e-4 stop the runs here, and default
-       truncation is kept only in the frame bench, which has no logic
+       CPU-seconds. KLU runs the startup bench more than five times slower,
+       reltol 3e-4 stops it, and ngspice's default truncation tolerance
+       stops it with a NaN at clkgen's chopper flips, also when the ramp
+       keeps the tolerance of 1 and the run raises it at 11 us. Default
+       truncation is kept only in the frame bench, which has no logic.
+       reltol 3e-4 in the frame bench saves about 25 % but moves the gain
+       error at typical by 0.022 percentage points, over the 0.01 allowed
    * - Q3
      - major
      - A chopped device's flicker taken at its 40 kHz value carries the
