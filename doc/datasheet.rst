@@ -76,7 +76,7 @@ for the first half, and C1, C2 and out are clamped for the second half. While th
 is bypassed, so it reaches the CTIA's reset level before the clamp opens and no part of a frame carries into
 the next. The buffer flips once det has settled from the CTIA's flip, so the step of det between the CTIA's
 chopper states, which grows with the photocurrent, is followed and averages away over each period.
-Photocurrent leaving det ramps the output up, and out moves from vref by 0.80 of the CTIA output's
+Photocurrent leaving det ramps the output up, and out moves from vref by 0.83 of the CTIA output's
 change over the 800 us of integration.
 
 Performance
@@ -94,24 +94,24 @@ lists what is not met.
      - schematic
    * - bias after calibration
      - 150 uV
-     - 0.4 to 24.4 uV over six mismatch seeds at typical and fast_hot and five at slow_cold
+     - 0.7 to 24.3 uV over the three corners, six mismatch seeds at typical and fast_hot and three at slow_cold
    * - calibration done after the supply is valid
      - 350 us
      - 322.4 us
    * - noise over one frame, estimate from .noise
      - 50 pA
-     - 16.0 pA, estimate
+     - 15.1 to 17.0 pA over the three corners, estimate
    * - buffer supply rejection at 100 kHz
      - 26 dB
      - 37.0 dB, worse chopper state
    * - integrated output at 10 nA against I T / Cint
      - 1 %
-     - 0.104 % (0.056 to 0.104 % over the three corners)
+     - 0.123 to 0.176 % over the three corners
    * - integral nonlinearity, 0 to 20 nA
      - 0.5 % FS
-     - 0.174 %
+     - 0.167 to 0.213 % over the three corners
    * - power, both supplies
      - 1.1 mW
-     - 0.71 mW
+     - 0.61 mW at typical
 
 .. image:: startup.png

@@ -145,7 +145,8 @@ column says what has been run on the schematic so far. A row that says
        buffer on its own phases. At the top the PMOS cascode leaves
        saturation, a Vds margin of -32 mV. Missed: the
        ramp starts at 0.77 to 0.86 V, and the input choppers' injection
-       adds about 1.2 nA to the dark current. Listed in signoff/pending
+       adds about 1.2 nA to the dark current. Not rerun with the buffer's
+       second stage at 20 uA. Listed in signoff/pending
    * - C2
      - major
      - A half-unit cell that adds in the direction of the trial bits shifts
@@ -167,13 +168,18 @@ column says what has been run on the schematic so far. A row that says
      - out holds with out_valid high for the first half of the reset
        period, then C1, C2 and out are clamped together.
      - a 20 nA frame followed by a 0 nA frame
-     - run at the three corners without mismatch, with the buffer on its
-       own phases (benches/review_bright_dark.sp, 20 nA then two dark
-       frames): the dark frame after the bright one reads 0.058, 0.058 and
-       0.031 % of full scale from the dark frame after a dark one at
-       typical, slow_cold and fast_hot, against 0.1 %. out moves 4.8, 5.6
-       and 4.2 mV peak to peak in the first half of the reset period, so it
-       does not hold. Open, listed in signoff/pending
+     - run at the three corners without mismatch, with the buffer's second
+       stage at 20 uA and the CDS at C2 15 pF and C1 0.5 pF
+       (benches/review_bright_dark.sp, 20 nA then two dark frames): the
+       dark frame after the bright one reads 0.038, 0.038 and 0.022 % of
+       full scale from the dark frame after a dark one at typical,
+       slow_cold and fast_hot, against 0.1 %. out moves 5.7, 6.5 and 5.0 mV
+       peak to peak in the first half of the reset period, so it does not
+       hold. The cause is the supply ripple coupled into the floating out
+       through the n-well of the comparator's input pair, which sits on
+       vdd. Tying the well to the pair's tail gives 0.7 to 1.6 mV in a
+       trial but breaks the comparator's kick limit. Open, listed in
+       signoff/pending
    * - Q1
      - critical
      - A folded-cascode first stage with an NMOS second stage balances 1.75 V

@@ -266,7 +266,10 @@ the fix that stands in the sources now.
      - ngspice's cshunt adds 1 fF from every node to ground. It carries
        both seeds and the run without mismatch through, and moves the
        typical figures by under 1 uV, but seed 2 of slow_cold then stops at
-       3.6 us. That run stays listed in signoff/pending.
+       3.6 us. With the buffer's second stage at 20 uA seeds 2 and 3 stop,
+       at 3.6 and 3.3 us. A step held to 5 ns carries seed 2 through the
+       ramp, and 0.1 pS from every node carries seed 2 but stops seed 3.
+       Both runs stay listed in signoff/pending.
    * - cds
      - The CDS gain with its 2 pF load read 0.797 to 0.803 over the corners
        and crossings, under 0.8 at slow_hot and ff_crossed, against 0.82 from
@@ -307,3 +310,16 @@ the fix that stands in the sources now.
        one it names. A device evaluation returns NaN on a long Newton step
        and the solution never recovers from it.
      - None yet. The sigma is taken over the other 16 seeds.
+   * - cds and comparator
+     - out moves 5.7, 6.5 and 5.0 mV peak to peak at typical, slow_cold and
+       fast_hot in the first half of the reset period, where it should hold
+       the frame's result, and it does so after dark frames too.
+     - out carries a 1 MHz square wave locked to the supply ripple. The
+       comparator's preamplifier pair has its n-well on vdd and couples
+       about 0.35 pF of vdd into out, which floats on about 3 pF. The
+       comparator bench left the ripple out as common to both inputs, but
+       inp floats on the CDS while inm sits on the decoupled vref.
+     - None yet. Tying the pair's n-well to its tail cuts the movement to
+       0.7 to 1.6 mV in a trial, but the pair then runs short of headroom
+       at a common mode of 0.7 V and the comparator's kick reaches 2.5 mV
+       at fast_hot against 1 mV, so the comparator needs resizing first.

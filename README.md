@@ -28,21 +28,21 @@ none comes from a model.
 
 | row | limit | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| bias after calibration, six mismatch seeds | ≤ 150 µV | 0.4 to 24.4 µV | 5.3 to 14.3 µV, five seeds | 3.0 to 20.3 µV | CI run, slow_cold rerun |
-| bias before trim, reported, six seeds | | 8.8 to 43.4 µV | 10.8 to 44.3 µV, five seeds | 23.2 to 41.3 µV | CI run, slow_cold rerun |
+| bias after calibration, six mismatch seeds | ≤ 150 µV | 0.9 to 21.5 µV | 3.7 to 24.3 µV, three seeds | 0.7 to 16.6 µV | CI run |
+| bias before trim, reported, six seeds | | 14.5 to 43.7 µV | 16.4 to 38.6 µV, three seeds | 25.3 to 43.9 µV | CI run |
 | calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs | CI run |
-| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.104 % | 0.089 % | 0.056 % | CI run |
-| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.174 % | 0.154 % | 0.200 % | CI run |
-| integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.015 % | 0.010 % | 0.008 % | CI run |
-| V(det_far) − V(det) at 20 nA, residual bias | | −29.1 µV | −35.2 µV | −17.9 µV | CI run |
-| noise over one frame, estimate from .noise | ≤ 50 pA | 16.0 pA | 15.2 pA | 17.0 pA | CI run |
-| buffer noise at 1 Hz, choppers standing still | | 767 nV/√Hz | 707 nV/√Hz | 840 nV/√Hz | CI run |
+| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.125 % | 0.176 % | 0.123 % | CI run |
+| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.171 % | 0.167 % | 0.213 % | CI run |
+| integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.014 % | 0.014 % | 0.015 % | CI run |
+| V(det_far) − V(det) at 20 nA, residual bias | | −25.6 µV | −30.1 µV | −17.6 µV | CI run |
+| noise over one frame, estimate from .noise | ≤ 50 pA | 16.0 pA | 15.1 pA | 17.0 pA | CI run |
+| buffer noise at 1 Hz, choppers standing still | | 752 nV/√Hz | 691 nV/√Hz | 826 nV/√Hz | CI run |
 | buffer supply rejection at 100 kHz, worse chopper state | ≥ 26 dB | 37.0 dB | 37.3 dB | 36.8 dB | CI run |
-| CTIA loop phase margin, both chopper states | ≥ 45° | 73.2° | 72.1° | 73.8° | CI run |
-| buffer loop phase margin, both chopper states | ≥ 45° | 70.0° | 68.1° | 70.3° | CI run |
+| CTIA loop phase margin, both chopper states | ≥ 45° | 76.6° | 75.8° | 77.1° | CI run |
+| buffer loop phase margin, both chopper states | ≥ 45° | 77.3° | 75.4° | 77.5° | CI run |
 | trim DAC reference loop phase margin | ≥ 45° | 85.6° | 85.5° | 85.7° | CI run |
 | bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs | CI run |
-| power, both supplies | ≤ 1.1 mW | 0.71 mW | | | CI run |
+| power, both supplies | ≤ 1.1 mW | 0.61 mW | | | CI run |
 | logic outputs unknown after reset | 0 | 0 | | | CI run |
 | buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught | CI run |
 
@@ -65,15 +65,12 @@ earlier bias branches all 20 ran and gave 236 µV.
 | CDS gain with the 2 pF load | ≥ 0.8 | 0.835 | 0.834 | 0.835 |
 | buffer residual at code 100000 with half high, DC | | −10.3 µV | −10.0 µV | −10.4 µV |
 
-The CI run is `.ci/run` on a clean clone of commit 138ea48, which runs `signoff run signoff/channel.toml`
-whole. It ended SIGNOFF FAIL, because two of the six slow_cold seeds of the startup bench stopped with a step too
-small in the supply ramp, at 3.2 and 3.6 µs. The startup bench then got ngspice's `cshunt` of 1 fF on every node,
-which carries both seeds and the run without mismatch past the ramp, and its six slow_cold seeds were rerun with
-`signoff sim` (the slow_cold rerun in the table). In that rerun seed 2 stopped at 3.6 µs instead, so the
-slow_cold figures hold five seeds. The cshunt moved the typical figures by under 1 µV. CI has not been run again
-on that commit. Rows that are not met,
-and every part that is not built yet, stand in `signoff/pending` with their best figure and reason. The buffer
-draws 156 µA at fast_hot because bias_gen's output rises to 6.8 µA there.
+The CI run is `.ci/run` on a clean clone of commit b555837, which runs `signoff run signoff/channel.toml`
+whole. It ended SIGNOFF OPEN. Three of the six slow_cold seeds of the startup bench gave no value. Seeds 2 and 3
+stopped with a step too small in the supply ramp, at 3.6 and 3.3 µs, with a NaN at every node. Seed 6 ran out
+of its 40 minutes, because helper runs shared the machine and it got 1,691 CPU-seconds in that time. So the
+slow_cold startup figures hold seeds 1, 4 and 5. Rows that are not met, and every part that is not built yet,
+stand in `signoff/pending` with their best figure and reason.
 
 The crossings ran each block's shortest bench once without mismatch, with `signoff sim benches/blocks.toml`
 outside CI. slow_hot is ss at 3.0 V and 85 °C, fast_low is ff at 3.0 V, ss_crossed is ss with res bcs and cap
@@ -143,26 +140,27 @@ Run the tests:
 
 ## CPU time
 
-The table gives the CPU seconds of each bench in the CI run of commit 138ea48, read from its ngspice processes every
-5 s, so a figure can be up to 5 s short for each run. The buffer_loop figure includes the planted fault's runs. The
-bias_start and logic benches took less than 5 s a run. Two slow_cold startup runs stopped at about 3 µs, so that
-figure holds four whole runs. The whole run took 23,052 CPU-seconds (`time` on `.ci/run`, user and system), 64
-minutes on 8 cores while review runs shared the machine. That misses the budget of 12,000 CPU-seconds, and on 2
-cores it would take about 3.2 hours against the 120 minutes that a CI run may take. The CTIA loop bench fell from
-1,818 to 862 CPU-seconds once its secant steps end with the holds nulled. The startup bench rose from 12,750 to
-15,080 with the buffer's own chopper flips, which double the flips per period. KLU, reltol 3e-4 and ngspice's
-default truncation tolerance stop the startup runs with a step too small, so none is used.
+The table gives the CPU seconds of each bench in the CI run of commit b555837, read from its ngspice processes
+every 5 s, so a figure can be up to 5 s short for each run. The planted fault's runs are not in the table. The
+bias_start and logic benches took less than 5 s a run. Two slow_cold startup runs stopped at about 3 µs and one
+ran out of time. The whole run took 27,133 CPU-seconds (`time` on `.ci/run`, user and system), 63 minutes on 8
+cores while up to three other ngspice runs shared the machine, which also makes each process slower. That misses
+the budget of 12,000 CPU-seconds, and on 2 cores it would take about 3.8 hours against the 120 minutes that a CI
+run may take. A startup run at typical took 906 to 1,005 CPU-seconds, against 837 on average in the CI run of
+commit 138ea48. KLU runs the startup bench more than five times slower, and reltol 3e-4 and ngspice's default
+truncation tolerance stop it with a step too small, so none is used. reltol 3e-4 in the frame bench saves about
+25 % but moves the gain error at typical by 0.022 percentage points, more than the 0.01 that a cut may move it.
 
 | bench | runs | typical | slow_cold | fast_hot | total |
 |---|---|---|---|---|---|
-| startup | 18 | 5024 | 5528 | 4528 | 15080 |
-| frame | 15 | 1836 | 2341 | 1830 | 6007 |
-| noise | 3 | 32 | 43 | 35 | 110 |
-| psrr | 3 | 50 | 77 | 60 | 187 |
-| power | 1 | 325 | | | 325 |
-| ctia_loop | 3 | 194 | 465 | 203 | 862 |
-| buffer_loop | 6 | 51 | 77 | 58 | 279 |
-| dac_loop | 3 | 5 | 20 | 17 | 42 |
+| startup | 18 | 5780 | 6732 | 6078 | 18590 |
+| frame | 15 | 2122 | 2663 | 2133 | 6918 |
+| noise | 3 | 15 | 19 | 14 | 48 |
+| psrr | 3 | 37 | 61 | 34 | 132 |
+| power | 1 | 403 | | | 403 |
+| ctia_loop | 3 | 158 | 293 | 137 | 588 |
+| buffer_loop | 6 | 73 | 96 | 62 | 231 |
+| dac_loop | 3 | 4 | 11 | 5 | 20 |
 | bias_start | 3 | under 5 | under 5 | under 5 | under 15 |
 | logic | 1 | under 5 | | | under 5 |
-| all | | | | | 23052 |
+| all | | | | | 27133 |
