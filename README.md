@@ -68,7 +68,7 @@ earlier bias branches all 20 ran and gave 236 µV.
 The CI run is `.ci/run` on a clean clone of commit b555837, which runs `signoff run signoff/channel.toml`
 whole. It ended SIGNOFF OPEN. Three of the six slow_cold seeds of the startup bench gave no value. Seeds 2 and 3
 stopped with a step too small in the supply ramp, at 3.6 and 3.3 µs, with a NaN at every node. Seed 6 ran out
-of its 40 minutes, because helper runs shared the machine and it got 1,691 CPU-seconds in that time. So the
+of its 40 minutes, because other runs shared the machine and it got 1,691 CPU-seconds in that time. So the
 slow_cold startup figures hold seeds 1, 4 and 5. Rows that are not met, and every part that is not built yet,
 stand in `signoff/pending` with their best figure and reason.
 
