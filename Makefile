@@ -5,9 +5,10 @@ PYTHON ?= python3
 SIGNOFF_SIM = signoff sim $(CONFIG)
 
 .PHONY: main setup gmid cosim test logic-test ci startup frame noise psrr power ctia_loop buffer_loop \
-        dac_loop bias_start ripple-phases block crossings reviews clean
+        dac_loop bias_start ripple-phases block crossings reviews ramp-stops clean
 BLOCKS = signoff sim benches/blocks.toml
 CROSSING_CORNERS = slow_hot fast_low_cold fast_low_hot ss_crossed ff_crossed
+JOBS ?= 8
 
 # Run the main job: calibration from power-up at one corner
 main: setup cosim startup
@@ -68,6 +69,10 @@ reviews: cosim
 # Run start-up with the ripple at four phases against clk
 ripple-phases: cosim
 	$(SIGNOFF_SIM) startup --corner $(CORNER) --samples 0 --at ripple_phase=0,90,180,270 --out build/signoff/ripple
+
+# Count the supply-ramp runs that stop, 8 seeds at slow_cold and typical, with and without the logic
+ramp-stops: cosim
+	$(PYTHON) scripts/ramp_stops.py --jobs $(JOBS)
 
 # Run the whole of CI
 ci:
