@@ -68,7 +68,11 @@ xcal force sense det_far det cal cal_b vdd 0 cal_switch
 
 * Offsets of microvolts on 1.1 V nodes: the default reltol (1e-3) and vntol (1 uV) leave
 * transient errors of tens of microvolts that decay over tens of microseconds.
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+* nodedamping scales back any Newton step over 10 V in the operating point. Without it
+* some seeds take steps of hundreds of volts, where the impact-ionization current of the
+* kit's PSP cards turns the next iterate into a NaN, and no operating point is found. Damped
+* steps converge more slowly, so the operating point gets 500 iterations.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 nodedamping itl1=500
 .control
 set num_threads=1
 * ph1 high

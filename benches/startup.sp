@@ -12,11 +12,18 @@ Channel start-up and calibration
 .csparam stop_time={release_time + 342u}
 .include $ROOT/benches/startup_circuit.inc
 
-* cshunt puts 1 fF from every node to ground, less than any node's wiring. Without
-* it some mismatch seeds stop with a step too small in the supply ramp near 3 us.
-.option method=gear reltol=1e-4 cshunt=1e-15
+* Step through each regenerative flip finely. The kit's PSP runs through OSDI with no
+* voltage limiting and no predictor, so a latch of clkgen or a level shifter that flips inside
+* one long step sends Newton to hundreds of volts, where the cards' impact-ionization current
+* turns the iterate into a NaN that no shorter step recovers from. chgtol 1e-16 C lets the
+* truncation error see a latch node of a few fF begin to move (1e-14 C hides a whole supply
+* swing there), and xtrtol 7 returns the tolerance of 1 that XSPICE devices set to ngspice's
+* default at about the same cost. cshunt puts 1 fF from every node to ground, less than any
+* node's wiring.
+.option method=gear reltol=1e-4 cshunt=1e-15 chgtol=1e-16
 .control
 set num_threads=1
+set xtrtol=7
 save v(det) v(det_far) v(xchan.xcore.force) v(cal_done) v(vddl) v(out) v(xchan.integrator)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xchan.xcore.cmp)
 save v(xchan.ctia_rst) v(xchan.strobe)

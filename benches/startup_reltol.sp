@@ -8,9 +8,11 @@ Start-up with reltol 3e-4
 .param ripple_length={ripple_period}
 .param release_time={release_at}
 .include $ROOT/benches/startup_circuit.inc
-.option method=gear reltol=3e-4
+* Use the startup bench's options but the tolerance.
+.option method=gear reltol=3e-4 cshunt=1e-15 chgtol=1e-16
 .control
 set num_threads=1
+set xtrtol=7
 save v(det) v(vref)
 tran 20n 120u 0 100n
 rusage totcputime
