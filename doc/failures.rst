@@ -241,35 +241,41 @@ the fix that stands in the sources now.
      - With ngspice's default truncation tolerance (set xtrtol=7) the
        startup bench stops with a step too small at the chopper flips,
        first at 7.7 us, and the last node named is vref.
-     - Not found. The stop follows each flip that clkgen makes, not the
-       supply ramp: with the first clk edge moved after the ramp it stops at
-       the next flip. Ideal resistors in clkgen's RC delays carry it past
-       two flips and it stops at the third, and 50 fF on the latch's nodes
-       moves the stop into the supply ramp at 2.5 us. The frame bench, whose
-       phases come from bench sources, runs at that tolerance. With the
-       tolerance of 1 kept through the supply ramp and raised to 7 at 11 us
-       (stop, set xtrtol, resume), the run at typical went through 62 us,
-       but after the CDS capacitors changed it stopped at the CTIA's flip at
-       32.7 us, and slow_cold
-       seeds 2 to 4 stopped at the CTIA's flips 20 to 58 us in. Neither
-       0.1 pS from every node, nor an ideal cap_cmim without its 55 mohm,
-       nor a step held to 10 or 15 ns carried all of them.
-     - None yet. The startup bench keeps the tolerance of 1 that XSPICE
-       sets, at about 1.6 CPU-seconds per simulated us.
+     - The same stop as the next entry, at the flips that clkgen makes after
+       the supply ramp. With the tolerance at 7 a flip falls inside one long
+       step more often.
+     - chgtol 1e-16 C, as in the next entry. The startup bench now runs
+       with xtrtol 7.
    * - startup bench
-     - After clkgen gained the buffer's phases, two of the six slow_cold
-       seeds stopped with a step too small in the supply ramp, at 3.2 and
-       3.6 us, and the run without mismatch at typical stopped at 2.8 us.
-     - Not found. The stops fall where the supply passes about 1 V and the
-       devices turn on, and which seed stops changes with any small change
-       of the circuit.
-     - ngspice's cshunt adds 1 fF from every node to ground. It carries
-       both seeds and the run without mismatch through, and moves the
-       typical figures by under 1 uV, but seed 2 of slow_cold then stops at
-       3.6 us. With the buffer's second stage at 20 uA seeds 2 and 3 stop,
-       at 3.6 and 3.3 us. A step held to 5 ns carries seed 2 through the
-       ramp, and 0.1 pS from every node carries seed 2 but stops seed 3.
-       Both runs stay listed in signoff/pending.
+     - After clkgen gained the buffer's phases, slow_cold seeds 2 and 3
+       stopped with a step too small in the supply ramp, at 3.60 and
+       3.29 us, with a NaN at every node. With the logic's outputs held
+       low, 14 of the 16 ramp runs with mismatch at slow_cold and typical
+       stopped (make ramp-stops, 16 of 32 runs in all).
+     - A regenerative flip inside one long time step: clkgen's delay
+       squarer and NOR latch, a level shifter's latch or the chopper
+       drivers. The kit's PSP runs through OSDI with no voltage limiting
+       and no predictor, so Newton's first steps across such a flip put
+       hundreds of volts to 1e5 V on the latch, phase and chopper nodes
+       (an instrumented copy of the model under build/, never a figure,
+       printed every device's voltages in each iteration). With impact
+       ionization switched off in a diagnosis copy of the cards and
+       reltol 3e-4 and xtrtol 7, such excursions, up to 3e5 V, came at 44
+       time points of the first 62 us at typical, and each one recovered.
+       With it on, the impact-ionization current,
+       which grows with Vds times Ids, turns the next iterate into a NaN,
+       most of all in the PMOS whose well is on vdd while neither source
+       nor drain is. ngspice then restarts each shorter step from that
+       iterate, since an OSDI device reads the last iterate and gets no
+       prediction, so no step recovers. The step grows that long because
+       chgtol (1e-14 C) floors the truncation error's tolerance on every
+       node that holds less charge, so a latch node of a few fF swings a
+       whole supply within one step unseen.
+     - chgtol 1e-16 C on the start-up and ramp benches, so the truncation
+       error sees a latch node begin to move and steps through the flip.
+       0 of the 32 ramp runs stop. A step held to 5 ns still stopped 2 of
+       32, 10 fF from every node 4 of the 8 at slow_cold with the logic
+       held low, and chgtol 1e-15 C with xtrtol 7 3 of 32.
    * - cds
      - The CDS gain with its 2 pF load read 0.797 to 0.803 over the corners
        and crossings, under 0.8 at slow_hot and ff_crossed, against 0.82 from
@@ -305,11 +311,13 @@ the fix that stands in the sources now.
      - With the second stage at 20 uA, four of the 20 mismatch seeds stop in
        their operating point, and every node reads NaN after gmin and
        source stepping.
-     - Not found. ngspice's debug output shows the same NaN in the transient
-       stops of the startup bench, where the first free node, vref, is the
-       one it names. A device evaluation returns NaN on a long Newton step
-       and the solution never recovers from it.
-     - None yet. The sigma is taken over the other 16 seeds.
+     - The operating point's Newton steps reach hundreds of volts, where
+       the impact-ionization current of the kit's PSP cards turns the next
+       iterate into a NaN, as in the startup bench's stops.
+     - nodedamping scales back every Newton step over 10 V in the operating
+       point, and itl1 500 gives the damped steps room. All 20 seeds run,
+       and a seed that converged before gives the same offsets to six
+       digits.
    * - cds and comparator
      - out moves 5.7, 6.5 and 5.0 mV peak to peak at typical, slow_cold and
        fast_hot in the first half of the reset period, where it should hold
