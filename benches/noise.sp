@@ -6,21 +6,25 @@ Channel noise over one frame
 * carries the LPF sampling cap (10 pF cap_cmim, its load in ph1). The choppers of the CTIA and
 * the buffer stand still (ph1). The detector resistor is noiseless, since its own noise is
 * excluded. AC bench: no supply ripple.
-* Chopped devices: those between an input chopper and its output chopper, listed in the
-* control section's chopped_ctia and chopped_buffer variables and written to
-* chopped_devices.txt. The script holds their flicker at its 40 kHz density and fails if one of
-* them has no contribution.
-*   ctia:   xs.xctia.xm1a xm1b (input pair), xmn1a xmn1b (NMOS sinks), xmp1a xmp1b (PMOS sources)
-*   buffer: xs.xbuf.xm1a xm1b (input pair), xmn1a xmn1b xmn1as xmn1bs (stacked NMOS sinks),
-*           xmp1a xmp1b (PMOS sources)
+* Chopped devices: those between an input chopper and its output chopper. The control section
+* names each by its kind and the nets at its terminals, not by its instance, and writes them to
+* chopped_devices.txt, since an extracted core splits a device into fingers with names of its
+* own. It writes the expanded deck that ngspice runs to expanded_deck.txt, from which the script
+* takes every MOSFET's nets, sums the fingers of each chopped device, holds their flicker at its
+* 40 kHz density, and fails if one of them matches no MOSFET or has no contribution. Drain and
+* source may be swapped.
+*   ctia:   input pair (PMOS, source tail, gate ga or gb), NMOS sinks (drain da or db, gate
+*           nbias), PMOS sources (drain ta or tb, gate xa)
+*   buffer: input pair as the CTIA's, stacked NMOS sinks (both devices of a stack have sa or sb
+*           on their channel, gate nbias), PMOS sources as the CTIA's
 * The buffer's second stage, the trim DAC and the cascodes are outside the choppers.
 * Bench-only aids (R7): a noiseless 1e15 H inductor with a source from out to det closes the DC
 * path across Cint (resonance near 1 mHz, below the band; out = det + 0.4 V); a second one holds
 * det at DC from vhold, set by secant steps until it carries under 2 nA, so the operating point
 * is the free one. Both are open in the band. Nodesets start the op.
-* Writes in the run folder: operating_point.txt, chopped_devices.txt, channel_transfer.txt,
-* channel_contributions.txt (every source of every device, a header naming each column) and
-* buffer_noise.txt, read by scripts/noise_figure.py.
+* Writes in the run folder: operating_point.txt, chopped_devices.txt, expanded_deck.txt,
+* channel_transfer.txt, channel_contributions.txt (every source of every device, a header naming
+* each column) and buffer_noise.txt, read by scripts/noise_figure.py.
 .include $ROOT/benches/ss_slice.inc
 .nodeset v(det)=1.1 v(det_far)=1.1 v(force)=1.1 v(xs.sense)=1.1 v(integrator)=1.5
 + v(xs.xctia.xb)={vdd} v(xs.xctia.x)=0 v(xs.xctia.xd)=0 v(xs.xctia.sint)={vdd} v(xs.xctia.sint_b)=0
@@ -57,11 +61,24 @@ lhold hsrc det 1e15
 .control
 set num_threads=1
 
-* Name the chopped devices
-set chopped_ctia = ( xs.xctia.xm1a xs.xctia.xm1b xs.xctia.xmn1a xs.xctia.xmn1b xs.xctia.xmp1a xs.xctia.xmp1b )
-set chopped_buffer = ( xs.xbuf.xm1a xs.xbuf.xm1b xs.xbuf.xmn1a xs.xbuf.xmn1b xs.xbuf.xmn1as xs.xbuf.xmn1bs xs.xbuf.xmp1a xs.xbuf.xmp1b )
-echo noise: chopped devices $chopped_ctia $chopped_buffer
-echo $chopped_ctia $chopped_buffer > chopped_devices.txt
+* Name the chopped devices by their nets
+echo noise: naming the chopped devices by the nets at their terminals
+echo ctia.pair_a pmos g=xs.xctia.ga s=xs.xctia.tail > chopped_devices.txt
+echo ctia.pair_b pmos g=xs.xctia.gb s=xs.xctia.tail >> chopped_devices.txt
+echo ctia.sink_a nmos d=xs.xctia.da g=xs.xctia.nbias >> chopped_devices.txt
+echo ctia.sink_b nmos d=xs.xctia.db g=xs.xctia.nbias >> chopped_devices.txt
+echo ctia.source_a pmos d=xs.xctia.ta g=xs.xctia.xa >> chopped_devices.txt
+echo ctia.source_b pmos d=xs.xctia.tb g=xs.xctia.xa >> chopped_devices.txt
+echo buffer.pair_a pmos g=xs.xbuf.ga s=xs.xbuf.tail >> chopped_devices.txt
+echo buffer.pair_b pmos g=xs.xbuf.gb s=xs.xbuf.tail >> chopped_devices.txt
+* Both devices of a stacked sink have sa or sb on their channel.
+echo buffer.sink_a nmos g=xs.xbuf.nbias s=xs.xbuf.sa >> chopped_devices.txt
+echo buffer.sink_b nmos g=xs.xbuf.nbias s=xs.xbuf.sb >> chopped_devices.txt
+echo buffer.source_a pmos d=xs.xbuf.ta g=xs.xbuf.xa >> chopped_devices.txt
+echo buffer.source_b pmos d=xs.xbuf.tb g=xs.xbuf.xa >> chopped_devices.txt
+* Write the expanded deck for every device's nets
+* listing r writes it whole; listing e cuts the kit's long model lines and warns on each.
+listing r > expanded_deck.txt
 
 * Null the hold
 set va0 = 1.1

@@ -7,6 +7,10 @@ and its output chopper has its flicker source held at its density at the choppin
 and so are its other sources and every other device. The sum is referred to the input current
 through the channel's transfer, weighted by the frame's sinc^2, and the sampled kT/C of the
 low-pass and the CDS is added by formula.
+
+The bench names each chopped device by the nets at its terminals, not by its instance, since an
+extracted netlist splits a device into fingers with names of its own. The script finds the
+matching MOSFETs in the expanded deck that ngspice ran and sums their fingers.
 """
 
 import argparse
@@ -31,6 +35,10 @@ FLICKER_SOURCES = ("flicker", "1overf", "body 1/f noise")
 # A device's total is the root sum of squares of its sources, to the 10 digits ngspice writes.
 SUM_TOLERANCE = 1e-6
 TOP_COUNT = 6
+# Name the first line of ngspice's listing r, and a MOSFET's terminals and kinds
+EXPANDED_TITLE = "* expanded deck of"
+MOS_TERMINALS = ("d", "g", "s", "b")
+MOS_KINDS = ("nmos", "pmos")
 
 
 class NoiseInputError(Exception):
@@ -108,13 +116,17 @@ def read_contributions(path, min_rows=2):
     return frequency, columns
 
 
-def device_path(name):
-    """Instance path of a device total: drop onoise_ and ngspice's leading type letter."""
-    path = name[len(DEVICE_PREFIX):]
-    head, dot, rest = path.partition(".")
+def strip_type(name):
+    """Instance path of an expanded device: drop ngspice's leading type letter."""
+    head, dot, rest = name.partition(".")
     if dot and len(head) == 1:
         return rest
-    return path
+    return name
+
+
+def device_path(name):
+    """Instance path of a device total: drop onoise_ and ngspice's leading type letter."""
+    return strip_type(name[len(DEVICE_PREFIX):])
 
 
 def group_devices(columns, path="contributions"):
@@ -177,17 +189,111 @@ def group_devices(columns, path="contributions"):
     return total, grouped
 
 
-def read_chopped(path):
-    """Read the bench's list of chopped instance paths."""
+def read_terminals(path):
+    """Read the terminal nets of every MOSFET from the expanded deck that ngspice writes with listing r.
+
+    Returns a dict of instance path to (kind, {terminal: net}), with the kind nmos or pmos.
+    """
     path = Path(path)
     if not path.exists():
         raise NoiseInputError(f"missing input {path}")
-    names = path.read_text().split()
-    if not names:
+    lines = [(number, line.lower().split()) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip()]
+    if not lines or not " ".join(lines[0][1]).startswith(EXPANDED_TITLE):
+        raise NoiseInputError(f"{path} is not an expanded deck")
+    if lines[-1][1] != [".end"]:
+        raise NoiseInputError(f"{path} is cut short: its last line is not .end")
+    terminals = {}
+    for number, fields in lines:
+        if fields[0][0] not in "nm":
+            continue
+        # Take the model as the last word before the first parameter
+        words = [index for index, field in enumerate(fields) if "=" in field]
+        end = words[0] if words else len(fields)
+        if end < 2:
+            raise NoiseInputError(f"{path} line {number}: device {fields[0]} has no model")
+        model = fields[end - 1].rpartition(":")[2]
+        kinds = [kind for kind in MOS_KINDS if kind in model]
+        if not kinds:
+            continue
+        nets = fields[1:end - 1]
+        if len(kinds) != 1 or len(nets) != len(MOS_TERMINALS):
+            raise NoiseInputError(f"{path} line {number}: MOSFET {fields[0]} has {len(nets)} nets "
+                                  f"and model {model}")
+        # Take a piece of a net as the net: a resistance extraction names the pieces NET__N.
+        nets = [re.sub(r"__\w+$", "", net) for net in nets]
+        instance = strip_type(fields[0])
+        if instance in terminals:
+            raise NoiseInputError(f"{path}: device {instance} appears twice")
+        terminals[instance] = (kinds[0], dict(zip(MOS_TERMINALS, nets)))
+    if not terminals:
+        raise NoiseInputError(f"{path} lists no MOSFET")
+    return terminals
+
+
+def read_chopped(path):
+    """Read the bench's chopped devices, each named by its kind and the nets at its terminals.
+
+    Each line holds a name for the device, nmos or pmos, and terminal=net for some of d, g, s and b.
+    Returns a dict of name to (kind, {terminal: net}).
+    """
+    path = Path(path)
+    if not path.exists():
+        raise NoiseInputError(f"missing input {path}")
+    chopped = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if len(fields) < 3 or fields[1] not in MOS_KINDS:
+            raise NoiseInputError(f"{path} line {number}: expected a name, nmos or pmos, and terminal=net")
+        name, kind = fields[:2]
+        nets = {}
+        for field in fields[2:]:
+            terminal, equals, net = field.partition("=")
+            if not equals or terminal not in MOS_TERMINALS or not net or terminal in nets:
+                raise NoiseInputError(f"{path} line {number}: {field!r} is not one terminal=net")
+            nets[terminal] = net
+        if "g" not in nets or not ({"d", "s"} & set(nets)):
+            raise NoiseInputError(f"{path} line {number}: {name} needs its gate and a drain or source net")
+        if name in chopped:
+            raise NoiseInputError(f"{path} lists {name} twice")
+        chopped[name] = (kind, nets)
+    if not chopped:
         raise NoiseInputError(f"{path} lists no chopped device")
-    if len(set(names)) != len(names):
-        raise NoiseInputError(f"{path} lists a device twice")
-    return names
+    return chopped
+
+
+def terminals_match(wanted, found):
+    """Whether a device's nets hold the wanted ones. Drain and source may be swapped, as LVS allows."""
+    for terminal in ("g", "b"):
+        if terminal in wanted and wanted[terminal] != found[terminal]:
+            return False
+    channel = [found["d"], found["s"]]
+    for terminal in ("d", "s"):
+        if terminal in wanted:
+            if wanted[terminal] not in channel:
+                return False
+            channel.remove(wanted[terminal])
+    return True
+
+
+def select_chopped(chopped, terminals):
+    """Map each chopped device to the MOSFETs of its kind whose nets match, its fingers."""
+    selection = {}
+    owner = {}
+    for name, (kind, nets) in chopped.items():
+        fingers = sorted(instance for instance, (found_kind, found_nets) in terminals.items()
+                         if found_kind == kind and terminals_match(nets, found_nets))
+        if not fingers:
+            wanted = " ".join(f"{terminal}={net}" for terminal, net in nets.items())
+            raise NoiseInputError(f"chopped device {name} ({kind} {wanted}) matches no MOSFET of the deck")
+        for finger in fingers:
+            if finger in owner:
+                raise NoiseInputError(f"{finger} matches both {owner[finger]} and {name}")
+            owner[finger] = name
+        selection[name] = fingers
+    return selection
 
 
 def match_chopped(chopped, devices):
@@ -201,6 +307,20 @@ def match_chopped(chopped, devices):
             if not any(source in FLICKER_SOURCES for source in devices[path]):
                 raise NoiseInputError(f"chopped device {instance} has no flicker source")
         matches[instance] = found
+    return matches
+
+
+def match_selection(selection, devices):
+    """Map each chopped device to the contributions of its fingers."""
+    matches = {}
+    for name, fingers in selection.items():
+        absent = [finger for finger in fingers
+                  if not any(path == finger or path.startswith(finger + ".") for path in devices)]
+        if absent:
+            raise NoiseInputError(f"chopped device {name} has no contribution in the file for "
+                                  f"{', '.join(absent)}")
+        found = match_chopped(fingers, devices)
+        matches[name] = [path for finger in fingers for path in found[finger]]
     return matches
 
 
@@ -241,19 +361,32 @@ def frame_current_noise(frequency, density_v, transfer_v_per_a, frame_s=FRAME_S)
     return math.sqrt(np.trapezoid(psd * frame_weight(grid, frame_s), grid))
 
 
-def frame_estimate(frequency, devices, transfer, chopped_paths, frame_s=FRAME_S, chop_hz=CHOP_HZ):
-    """Frame noise of each device and of the chopped, unchopped and whole sums, in A rms."""
+def frame_estimate(frequency, devices, transfer, chopped_paths, frame_s=FRAME_S, chop_hz=CHOP_HZ, names=None):
+    """Frame noise of each device and of the chopped, unchopped and whole sums, in A rms.
+
+    names maps a device's path to the name that its figure is given under, so that the fingers of
+    one device add up to one figure; a path that it lacks keeps its own name.
+    """
+    names = names or {}
     powers = {path: device_power(frequency, sources, path in chopped_paths, chop_hz)
               for path, sources in devices.items()}
     zero = np.zeros_like(np.asarray(frequency, dtype=float))
     chopped_power = sum((power for path, power in powers.items() if path in chopped_paths), zero)
     unchopped_power = sum((power for path, power in powers.items() if path not in chopped_paths), zero)
+    # Sum the fingers of each named device
+    clash = (set(powers) - set(names)) & {name for path, name in names.items() if name != path}
+    if clash:
+        raise NoiseInputError(f"the name {', '.join(sorted(clash))} is also a device of its own")
+    named = {}
+    for path, power in powers.items():
+        name = names.get(path, path)
+        named[name] = named.get(name, zero) + power
 
     def frame(power):
         return frame_current_noise(frequency, np.sqrt(power), transfer, frame_s)
 
     return {
-        "devices": {path: frame(power) for path, power in powers.items()},
+        "devices": {name: frame(power) for name, power in named.items()},
         "chopped": frame(chopped_power),
         "unchopped": frame(unchopped_power),
         "circuit": frame(chopped_power + unchopped_power),
@@ -305,17 +438,20 @@ def main(argv=None):
         contributions_path = folder / "channel_contributions.txt"
         frequency, columns = read_contributions(contributions_path)
         _, devices = group_devices(columns, contributions_path.name)
+        print("noise: finding the chopped devices by the nets at their terminals", flush=True)
         chopped = read_chopped(folder / "chopped_devices.txt")
-        matches = match_chopped(chopped, devices)
-        for instance, paths in matches.items():
-            print(f"noise: chopped {instance} as {', '.join(paths)}", flush=True)
+        terminals = read_terminals(folder / "expanded_deck.txt")
+        matches = match_selection(select_chopped(chopped, terminals), devices)
+        for name, paths in matches.items():
+            print(f"noise: chopped {name} as {', '.join(paths)}", flush=True)
         chopped_paths = {path for paths in matches.values() for path in paths}
+        names = {path: name for name, paths in matches.items() for path in paths}
         transfer_frequency, (transfer,) = read_columns(folder / "channel_transfer.txt", 1)
         if len(transfer_frequency) != len(frequency) or np.any(np.abs(transfer_frequency / frequency - 1) > 1e-6):
             raise NoiseInputError("noise and transfer frequencies differ")
         print(f"noise: integrating the frame noise of each device, the flicker of the chopped ones "
               f"held at its {CHOP_HZ / 1e3:g} kHz density", flush=True)
-        estimate = frame_estimate(frequency, devices, transfer, chopped_paths)
+        estimate = frame_estimate(frequency, devices, transfer, chopped_paths, names=names)
         ktc = sampled_ktc_current(arguments.temp, arguments.cint, arguments.cds_total,
                                   arguments.cds_gain, arguments.lpf_total)
         buffer_frequency, (buffer_density,) = read_columns(folder / "buffer_noise.txt", 1)
@@ -326,9 +462,9 @@ def main(argv=None):
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print("noise: largest contributors, pA rms over one frame")
-    for path, current in largest(estimate["devices"]):
-        state = "chopped" if path in chopped_paths else "unchopped"
-        print(f"noise:   {path:<40} {state:<9} {current * 1e12:8.3f}")
+    for name, current in largest(estimate["devices"]):
+        state = "chopped" if name in matches else "unchopped"
+        print(f"noise:   {name:<40} {state:<9} {current * 1e12:8.3f}")
     print(f"chopped_pa = {estimate['chopped'] * 1e12:.4g}")
     print(f"unchopped_pa = {estimate['unchopped'] * 1e12:.4g}")
     print(f"circuit_pa = {estimate['circuit'] * 1e12:.4g}")

@@ -169,6 +169,113 @@ def test_chopped_device_absent_from_the_file_fails(tmp_path, capsys):
     assert "xs.xamp.xm2 has no contribution" in capsys.readouterr().err
 
 
+def test_split_device_gives_the_unsplit_figure(capsys):
+    assert noise_figure.main(["--folder", str(CASES / "chopped_flicker")]) == 0
+    whole = capsys.readouterr().out
+    assert noise_figure.main(["--folder", str(CASES / "split_fingers")]) == 0
+    split = capsys.readouterr().out
+    assert "chopped xs.xamp.xm1 as xs.xamp.x12.nsg13_hv_pmos, xs.xamp.x7.nsg13_hv_pmos" in split
+    assert figures(split) == figures(whole)
+    assert figures(split)["chopped_pa"] == pytest.approx(6.7, rel=0.02)
+    # the fingers add up to one contributor under the device's name
+    contributors = [line.split() for line in split.splitlines() if line.startswith("noise:   ")]
+    assert contributors == [["noise:", "xs.xamp.xm1", "chopped", f"{figures(whole)['chopped_pa']:.3f}"]]
+
+
+def test_fingers_are_found_with_drain_and_source_swapped():
+    folder = CASES / "split_fingers"
+    chopped = noise_figure.read_chopped(folder / "chopped_devices.txt")
+    terminals = noise_figure.read_terminals(folder / "expanded_deck.txt")
+    assert terminals["xs.xamp.x12.nsg13_hv_pmos"] == (
+        "pmos", {"d": "xs.xamp.tail", "g": "xs.xamp.ga", "s": "xs.xamp.da", "b": "xs.xamp.tail"})
+    assert noise_figure.select_chopped(chopped, terminals) == {
+        "xs.xamp.xm1": ["xs.xamp.x12.nsg13_hv_pmos", "xs.xamp.x7.nsg13_hv_pmos"]}
+
+
+def test_pieces_of_a_net_count_as_the_net(tmp_path):
+    deck = (CASES / "split_fingers" / "expanded_deck.txt").read_text()
+    path = tmp_path / "expanded_deck.txt"
+    path.write_text(deck.replace("xs.xamp.da xs.xamp.ga xs.xamp.tail", "xs.xamp.da__2 xs.xamp.ga__1 xs.xamp.tail__7"))
+    terminals = noise_figure.read_terminals(path)
+    assert terminals["xs.xamp.x7.nsg13_hv_pmos"][1] == {
+        "d": "xs.xamp.da", "g": "xs.xamp.ga", "s": "xs.xamp.tail", "b": "xs.xamp.tail"}
+
+
+def test_one_finger_alone_gives_a_quarter_of_the_power():
+    frequency, devices, transfer = read_case("split_fingers")
+    result = noise_figure.frame_estimate(frequency, devices, transfer, {"xs.xamp.x7.nsg13_hv_pmos"})
+    assert result["chopped"] == pytest.approx(6.7e-12 / 2, rel=0.02)
+    assert result["unchopped"] > 20 * 6.7e-12
+
+
+def test_device_sharing_nets_without_matching_keeps_its_spectrum(capsys):
+    folder = CASES / "near_misses"
+    chopped = noise_figure.read_chopped(folder / "chopped_devices.txt")
+    terminals = noise_figure.read_terminals(folder / "expanded_deck.txt")
+    assert noise_figure.select_chopped(chopped, terminals) == {"xs.xamp.xm1": ["xs.xamp.xm1.nsg13_hv_pmos"]}
+    assert noise_figure.main(["--folder", str(folder)]) == 0
+    values = figures(capsys.readouterr().out)
+    expected = direct_frame_noise(lambda f: (4.5e-9 / R_DET) ** 2 * 40e3 / f)
+    assert values["unchopped_pa"] == pytest.approx(expected * 1e12, rel=0.02)
+    assert values["chopped_pa"] < 1e-3
+
+
+@pytest.mark.parametrize("kind, other", [("pmos", "nmos"), ("nmos", "pmos")])
+def test_kind_must_match(kind, other):
+    nets = {"d": "a", "g": "b", "s": "c", "b": "c"}
+    terminals = {"x1.m": (kind, nets), "x2.m": (other, nets)}
+    assert noise_figure.select_chopped({"one": (kind, {"g": "b", "s": "c"})}, terminals) == {"one": ["x1.m"]}
+
+
+def test_wanted_drain_and_source_must_both_be_on_the_channel():
+    found = {"d": "da", "g": "ga", "s": "tail", "b": "tail"}
+    assert noise_figure.terminals_match({"g": "ga", "d": "tail", "s": "da"}, found)
+    assert noise_figure.terminals_match({"g": "ga", "s": "da"}, found)
+    assert not noise_figure.terminals_match({"g": "ga", "d": "tail", "s": "tail"}, found)
+    assert not noise_figure.terminals_match({"g": "gb", "s": "tail"}, found)
+    assert not noise_figure.terminals_match({"g": "ga", "s": "tail", "b": "vdd"}, found)
+
+
+@pytest.mark.parametrize("variant, message", [
+    ("unmatched_chopped", "xs.xamp.xm5 (pmos g=xs.xamp.gc s=xs.xamp.tail) matches no MOSFET"),
+    ("overlapping_chopped", "matches both xs.xamp.xm1 and xs.xamp.again"),
+    ("unknown_terminal", "'q=xs.xamp.tail' is not one terminal=net"),
+    ("unknown_kind", "expected a name, nmos or pmos"),
+    ("gate_only", "needs its gate and a drain or source net"),
+    ("instance_only", "expected a name, nmos or pmos"),
+])
+def test_faulty_chopped_list_fails(tmp_path, variant, message, capsys):
+    folder = case(tmp_path, "chopped_flicker")
+    shutil.copy(CASES / "variants" / f"{variant}.txt", folder / "chopped_devices.txt")
+    assert noise_figure.main(["--folder", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert "input_pa" not in captured.out
+
+
+@pytest.mark.parametrize("variant, message", [
+    ("deck_cut_short", "is cut short"),
+    ("deck_untitled", "is not an expanded deck"),
+    ("deck_lost_net", "MOSFET n.xs.xamp.xm1.nsg13_hv_pmos has 3 nets"),
+    ("deck_device_twice", "device xs.xamp.xm1.nsg13_hv_pmos appears twice"),
+    ("deck_no_mosfet", "lists no MOSFET"),
+])
+def test_garbled_terminal_table_fails(tmp_path, variant, message, capsys):
+    folder = case(tmp_path, "chopped_flicker")
+    shutil.copy(CASES / "variants" / f"{variant}.txt", folder / "expanded_deck.txt")
+    assert noise_figure.main(["--folder", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert "input_pa" not in captured.out
+
+
+def test_name_of_a_device_of_its_own_fails():
+    frequency, devices, transfer = read_case("detector_thermal")
+    names = {"xs.xamp.xm1.nsg13_hv_pmos": "xs.xdet.nr1"}
+    with pytest.raises(noise_figure.NoiseInputError, match="also a device of its own"):
+        noise_figure.frame_estimate(frequency, devices, transfer, set(names), names=names)
+
+
 def test_chopped_device_without_flicker_fails():
     _, devices, _ = read_case("detector_thermal")
     assert noise_figure.match_chopped(["xs.xdet"], devices) == {"xs.xdet": ["xs.xdet.nr1"]}
@@ -178,7 +285,7 @@ def test_chopped_device_without_flicker_fails():
 
 
 @pytest.mark.parametrize("name", ["channel_contributions.txt", "channel_transfer.txt", "buffer_noise.txt",
-                                  "operating_point.txt", "chopped_devices.txt"])
+                                  "operating_point.txt", "chopped_devices.txt", "expanded_deck.txt"])
 def test_missing_input_fails(tmp_path, name):
     folder = case(tmp_path, "chopped_flicker")
     (folder / name).unlink()

@@ -19,6 +19,10 @@ CHOPPED_AT_40K = 4.5e-9
 FREQUENCY = np.logspace(-1, 7, 161)
 AMPLIFIER = "onoise_n.xs.xamp.xm1.nsg13_hv_pmos"
 DETECTOR = "onoise_n.xs.xdet.nr1"
+# Name the input pair by its nets, as the bench does
+PAIR_RULE = "xs.xamp.xm1 pmos g=xs.xamp.ga s=xs.xamp.tail\n"
+PAIR = ("xs.xamp.da", "xs.xamp.ga", "xs.xamp.tail", "xs.xamp.tail")
+OTHER_HALF = ("xs.xamp.db", "xs.xamp.gb", "xs.xamp.tail", "xs.xamp.tail")
 
 
 def integrator(frequency):
@@ -55,10 +59,31 @@ def device(name, sources):
     return [(name, total)] + [(f"{name}_{source}", values) for source, values in sources]
 
 
-def amplifier(flicker_v):
+def amplifier(flicker_v, name=AMPLIFIER):
     """A PSP MOSFET lists flicker twice under one name, here the second one non-zero."""
     zero = np.zeros_like(FREQUENCY)
-    return device(AMPLIFIER, [("flicker", zero), ("flicker", flicker_v), ("idid", zero)])
+    return device(name, [("flicker", zero), ("flicker", flicker_v), ("idid", zero)])
+
+
+def mosfet_line(instance, nets, kind="pmos", width=10e-6):
+    """A kit MOSFET as ngspice's listing r writes it, inside the kit's subcircuit."""
+    parent = instance.rpartition(".")[0]
+    return (f"n.{instance} {' '.join(nets)} {parent}:sg13g2_hv_{kind}_psp w=    {width:.15e}"
+            f"     l=    1.000000000000000e-06     nf=    1.000000000000000e+00     mult=    1.0e+00")
+
+
+def write_deck(path, lines):
+    """Write an expanded deck as ngspice's listing r does."""
+    model = ".model xs.xamp.xm1:sg13g2_hv_pmos_psp psp103va type=-1 level=103.60 tr=27.0"
+    body = ["* expanded deck of * noise case", "* * noise case", "vsupply vdd 0 3.3", model,
+            *lines, "rdet det_far det 16.7k noisy=0", ".option seed=1", ".end"]
+    path.write_text("\n".join(body) + "\n")
+
+
+def pair_deck(path):
+    """The amplifier's input pair, of which the contributions hold only xm1."""
+    write_deck(path, [mosfet_line("xs.xamp.xm1.nsg13_hv_pmos", PAIR),
+                      mosfet_line("xs.xamp.xm2.nsg13_hv_pmos", OTHER_HALF)])
 
 
 def common_files(folder):
@@ -66,15 +91,49 @@ def common_files(folder):
     write_pairs(folder / "channel_transfer.txt", FREQUENCY, integrator(FREQUENCY))
     write_pairs(folder / "buffer_noise.txt", FREQUENCY, 12e-9 * np.sqrt(1 + 1000 / FREQUENCY))
     write_pairs(folder / "operating_point.txt", [1, 2], [0.2e-3, 0.2e-3], [0, 0])
-    (folder / "chopped_devices.txt").write_text("xs.xamp.xm1\n")
+    (folder / "chopped_devices.txt").write_text(PAIR_RULE)
+    pair_deck(folder / "expanded_deck.txt")
+
+
+def flicker_output(share=1.0):
+    """Output density of the chopped 1/f source, or of a share of its power."""
+    source_v = CHOPPED_AT_40K * np.sqrt(40e3 / FREQUENCY)
+    return np.sqrt(share) * source_v / R_DET * integrator(FREQUENCY)
 
 
 def chopped_flicker(folder):
     """A 1/f source of 4.5 nV/rtHz at 40 kHz across the detector resistance."""
     common_files(folder)
-    source_v = CHOPPED_AT_40K * np.sqrt(40e3 / FREQUENCY)
+    write_contributions(folder / "channel_contributions.txt", [amplifier(flicker_output())])
+
+
+def split_fingers(folder):
+    """The chopped case's device drawn as fingers of one and three units, renumbered as an
+    extraction names them, the second with its drain and source swapped."""
+    common_files(folder)
+    first, second = "xs.xamp.x7.nsg13_hv_pmos", "xs.xamp.x12.nsg13_hv_pmos"
+    write_deck(folder / "expanded_deck.txt",
+               [mosfet_line(first, PAIR, width=2.5e-6),
+                mosfet_line(second, (PAIR[2], PAIR[1], PAIR[0], PAIR[3]), width=7.5e-6)])
     write_contributions(folder / "channel_contributions.txt",
-                        [amplifier(source_v / R_DET * integrator(FREQUENCY))])
+                        [amplifier(flicker_output(0.25), "onoise_n." + first),
+                         amplifier(flicker_output(0.75), "onoise_n." + second)])
+
+
+def near_misses(folder):
+    """The chopped case's source in two devices that share some of the pair's nets but are not
+    chopped: a PMOS on its gate with its channel elsewhere, and an NMOS on both of its nets.
+    The pair's own device is silent."""
+    common_files(folder)
+    gate_only, wrong_kind = "xs.xamp.xm3.nsg13_hv_pmos", "xs.xamp.xm4.nsg13_hv_nmos"
+    write_deck(folder / "expanded_deck.txt",
+               [mosfet_line("xs.xamp.xm1.nsg13_hv_pmos", PAIR),
+                mosfet_line(gate_only, ("xs.xamp.out", "xs.xamp.ga", "vdd", "vdd")),
+                mosfet_line(wrong_kind, ("xs.xamp.da", "xs.xamp.ga", "xs.xamp.tail", "0"), "nmos")])
+    write_contributions(folder / "channel_contributions.txt",
+                        [amplifier(np.zeros_like(FREQUENCY)),
+                         amplifier(flicker_output(0.5), "onoise_n." + gate_only),
+                         amplifier(flicker_output(0.5), "onoise_n." + wrong_kind)])
 
 
 def detector_thermal(folder):
@@ -85,6 +144,9 @@ def detector_thermal(folder):
     detector = device(DETECTOR, [("body 1/f noise", zero),
                                  ("body thermal noise", thermal_a * integrator(FREQUENCY))])
     write_contributions(folder / "channel_contributions.txt", [amplifier(zero), detector])
+    write_deck(folder / "expanded_deck.txt",
+               [mosfet_line("xs.xamp.xm1.nsg13_hv_pmos", PAIR),
+                "n.xs.xdet.nr1 det det_far 0 xs.xdet.dt xs.xdet:res_rppd l=    5.7e-05     w=    1.0e-06"])
 
 
 def variants(source, folder):
@@ -117,14 +179,37 @@ def variants(source, folder):
     swapped[20], swapped[21] = swapped[21], swapped[20]
     (folder / "falling_frequency.txt").write_text("\n".join(swapped) + "\n")
     # List a chopped device that the file lacks
-    (folder / "absent_chopped.txt").write_text("xs.xamp.xm1 xs.xamp.xm2\n")
+    (folder / "absent_chopped.txt").write_text(PAIR_RULE + "xs.xamp.xm2 pmos g=xs.xamp.gb s=xs.xamp.tail\n")
+    # Name a device by nets that no MOSFET has
+    (folder / "unmatched_chopped.txt").write_text(PAIR_RULE + "xs.xamp.xm5 pmos g=xs.xamp.gc s=xs.xamp.tail\n")
+    # Match one finger by two names
+    (folder / "overlapping_chopped.txt").write_text(PAIR_RULE + "xs.xamp.again pmos d=xs.xamp.da g=xs.xamp.ga\n")
+    # Garble the chopped list
+    (folder / "unknown_terminal.txt").write_text("xs.xamp.xm1 pmos g=xs.xamp.ga q=xs.xamp.tail\n")
+    (folder / "unknown_kind.txt").write_text("xs.xamp.xm1 npn g=xs.xamp.ga s=xs.xamp.tail\n")
+    (folder / "gate_only.txt").write_text("xs.xamp.xm1 pmos g=xs.xamp.ga\n")
+    (folder / "instance_only.txt").write_text("xs.xamp.xm1\n")
+    # Garble the expanded deck
+    deck = (source / "expanded_deck.txt").read_text().splitlines()
+    (folder / "deck_cut_short.txt").write_text("\n".join(deck[:-1]) + "\n")
+    (folder / "deck_untitled.txt").write_text("\n".join(deck[1:]) + "\n")
+    lost = [line.replace(" xs.xamp.tail xs.xamp.tail", " xs.xamp.tail") if line.startswith("n.xs.xamp.xm1") else line
+            for line in deck]
+    (folder / "deck_lost_net.txt").write_text("\n".join(lost) + "\n")
+    twice = [line for line in deck for _ in range(2 if line.startswith("n.xs.xamp.xm1") else 1)]
+    (folder / "deck_device_twice.txt").write_text("\n".join(twice) + "\n")
+    (folder / "deck_no_mosfet.txt").write_text("\n".join(line for line in deck if not line.startswith("n.")) + "\n")
 
 
 def main():
-    for name in ("chopped_flicker", "detector_thermal", "variants"):
+    for name in ("chopped_flicker", "split_fingers", "near_misses", "detector_thermal", "variants"):
         shutil.rmtree(HERE / name, ignore_errors=True)
     print("cases: chopped_flicker", flush=True)
     chopped_flicker(HERE / "chopped_flicker")
+    print("cases: split_fingers", flush=True)
+    split_fingers(HERE / "split_fingers")
+    print("cases: near_misses", flush=True)
+    near_misses(HERE / "near_misses")
     print("cases: detector_thermal", flush=True)
     detector_thermal(HERE / "detector_thermal")
     print("cases: variants", flush=True)
