@@ -17,6 +17,8 @@
 * path across Cint (out = det + 0.4 V); a second one holds det at DC from vhold, set by secant
 * steps until it carries under 2 nA, so the operating point is the free one. Both are open at
 * every analysed frequency. Nodesets start the op.
+* The internal CTIA and buffer nets read here are listed in spice/probed_nets.toml, which the
+* layout labels on metal, so an extracted core keeps their names.
 .include $ROOT/benches/ss_slice.inc
 .nodeset v(det)=1.1 v(det_far)=1.1 v(force)=1.1 v(bo)=1.1 v(xs.sense)=1.1 v(out)=1.5
 + v(xs.xctia.xb)={vdd} v(xs.xctia.x)=0 v(xs.xctia.xd)=0 v(xs.xctia.sint)={vdd} v(xs.xctia.sint_b)=0

@@ -15,6 +15,8 @@
 * the DC path across Cint (out = det + vos); a second one holds det at DC from vhold, set by secant
 * steps until it carries under 2 nA, so the operating point is the free one. Both are open at
 * every analysed frequency. Nodesets start the op.
+* The internal CTIA and buffer nets read here are listed in spice/probed_nets.toml, which the
+* layout labels on metal, so an extracted core keeps their names.
 .include $ROOT/benches/ss_slice.inc
 .param vo_set=1.5
 .nodeset v(deta)=1.1 v(dfara)=1.1 v(forcea)=1.1 v(xa.sense)=1.1 v(outa)={vo_set}

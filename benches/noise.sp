@@ -12,7 +12,8 @@ Channel noise over one frame
 * own. It writes the expanded deck that ngspice runs to expanded_deck.txt, from which the script
 * takes every MOSFET's nets, sums the fingers of each chopped device, holds their flicker at its
 * 40 kHz density, and fails if one of them matches no MOSFET or has no contribution. Drain and
-* source may be swapped.
+* source may be swapped. Every net named here is in spice/probed_nets.toml, which the layout
+* labels.
 *   ctia:   input pair (PMOS, source tail, gate ga or gb), NMOS sinks (drain da or db, gate
 *           nbias), PMOS sources (drain ta or tb, gate xa)
 *   buffer: input pair as the CTIA's, stacked NMOS sinks (both devices of a stack have sa or sb

@@ -11,6 +11,8 @@
 * path across Cint (out = det + 0.4 V); a second one holds det at DC from vhold. vhold is set by
 * secant steps until it carries under 2 nA, so the operating point is the free one; at AC both
 * inductors are open. Nodesets start the op (the buffer and CTIA loops do not converge from zero).
+* The internal CTIA and buffer nets read here are listed in spice/probed_nets.toml, which the
+* layout labels on metal, so an extracted core keeps their names.
 .include $ROOT/benches/ss_slice.inc
 .nodeset v(det)=1.1 v(det_far)=1.1 v(force)=1.1 v(xs.sense)=1.1 v(out)=1.5
 + v(xs.xbuf.tail)=1.8 v(xs.xbuf.o1)={vdd-0.8} v(xs.xbuf.xa)={vdd-0.8}

@@ -5,6 +5,8 @@ Review run, headroom with the residual bias of either sign
 * ramp's deviation from a straight line at the 32 rising edges, and the Vds
 * margins of the output's cascodes. Run at slow_cold at 0 and 20 nA, on a
 * seed with a large buffer offset.
+* The internal CTIA and buffer nets read here are listed in spice/probed_nets.toml, which the
+* layout labels on metal, so an extracted core keeps their names.
 .include $ROOT/benches/frame/circuit.sp
 .param iphoto=0 residual=0 dark=0.76n
 iphoto det det_far pwl(0 0 10u {iphoto})

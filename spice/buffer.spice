@@ -16,6 +16,8 @@
 * Currents: ib 5 uA, tail 47.5 uA, sinks 2 x 28.75 uA, cascodes 2 x 5 uA, second stage 20 uA,
 * bias branches 2.5 + 1.25 + 1.25 uA: 87.5 uA from vdd with the ib diode (17.5 x ib). Every branch
 * scales with ib, which reaches 6.8 uA at fast_hot, so the buffer draws 119 uA there.
+* The benches read the internal nets listed under [buffer] in spice/probed_nets.toml; the layout
+* labels them, and a renamed net must be renamed there too.
 .subckt buffer inp inm out trimp trimn ib ph1 ph1_b ph2 ph2_b vdd vss
 
 * bias from ib (5 uA sink)
