@@ -1,23 +1,5 @@
 * Chopped two-stage Miller buffer
-* Follower of det: inp = det, inm = sense, out = force. The first stage is a PMOS-input folded
-* cascode chopped at the input gates, at the folding nodes (pair and sink drains to the NMOS
-* cascode sources) and at the PMOS cascode current sources, like the CTIA's OTA. The second stage
-* is an unchopped PMOS common source with an NMOS current-source load, a Miller capacitor and a
-* nulling resistor. Its PMOS runs at the current per W/L of the first stage's PMOS current
-* sources, so at their V_SG, and the first stage balances with its output at its own mirror's
-* diode level.
-* ph1 high: straight (inp on the output-side gate gb). ph2 high: crossed. The input chopper
-* breaks before it makes, as the CTIA's. Unlike the CTIA's, the folding-node and cascode-source
-* choppers make before they break: each side is switched by the complement of the other phase,
-* so in clkgen's non-overlap gap all their switches conduct and no drain floats.
-* The trim DAC's currents enter the NMOS cascode sources on the unchopped side of the folding-node
-* chopper: trimp on the diode side (current in raises out - inp), trimn on the output side (current
-* in lowers out - inp). Trim LSB per side = I_unit / gm1.
-* Currents: ib 5 uA, tail 47.5 uA, sinks 2 x 28.75 uA, cascodes 2 x 5 uA, second stage 20 uA,
-* bias branches 2.5 + 1.25 + 1.25 uA: 87.5 uA from vdd with the ib diode (17.5 x ib). Every branch
-* scales with ib, which reaches 6.8 uA at fast_hot, so the buffer draws 119 uA there.
-* The benches read the internal nets listed under [buffer] in spice/probed_nets.toml; the layout
-* labels them, and a renamed net must be renamed there too.
+
 .subckt buffer inp inm out trimp trimn ib ph1 ph1_b ph2 ph2_b vdd vss
 
 * bias from ib (5 uA sink)

@@ -1,8 +1,5 @@
 * Calibration switches
-* Frame (cal low): S_far force-det_far and sense switch sense-det_far closed.
-* Calibration (cal high): sense switch sense-force and S_cal closed; force-R_cal-S_cal-det.
-* S_cal sits on the det side so that when off only its junctions touch det. It passes
-* about 1.1 V with a 3.3 V gate, so it is an NMOS alone (the rest are transmission gates).
+
 .subckt cal_switch force sense det_far det cal cal_b vdd vss
 * S_far: pass detector current; Ron near 1 kohm or less
 XNFAR force cal_b det_far vss sg13_hv_nmos w=10u l=0.45u

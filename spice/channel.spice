@@ -1,8 +1,5 @@
 * Zero-bias readout channel
-* The analog core with its control logic. The logic is the SystemVerilog of
-* rtl/, compiled by Verilator into build/cosim/channel_logic.so and run by
-* d_cosim. Its outputs leave through bridges with real edges and 500 ohm of
-* source impedance, as the VDDL cells that drive the level shifters.
+
 .subckt channel det det_far vref out clk rst_n cal_done out_valid trim0 trim1 trim2 trim3 trim4 trim5
 + test_load test_code0 test_code1 test_code2 test_code3 test_code4 test_code5 vdd vddl vss
 

@@ -1,16 +1,5 @@
 * Chopper clock generator
-* clk (VDDL) -> own level shifter to 3.3 V -> two like rising-edge delays, one on each side of
-* the shifter -> NOR latch -> cross-coupled NOR non-overlap with RC delays -> ph1, ph1_b, ph2,
-* ph2_b. Each delay charges a cap_cmim through an rppd while its side is high and discharges it
-* at once when the other side rises, so the flips after the rising and the falling clk edge both
-* come from a rising RC edge through the same devices and share one delay. The latch sets on the
-* delayed rising edge of clk and resets on that of its complement.
-* ph1 high (straight) while the delayed clk is high; ph2 high (crossed) while it is low.
-* The buffer's phases bph1 and bph2 repeat the delays and the latch from the CTIA's latch, about
-* 1.4 us later.
-* Flipping the buffer at the same instant as the CTIA turns the CTIA's step at det, which
-* grows with the photocurrent, into an offset across the detector, a gain error of about 1%.
-* A buffer that flips once det has settled follows the step and averages it away.
+
 .subckt clkgen clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd vddl vss
 
 * clk complement on VDDL
@@ -52,8 +41,7 @@ xdelay_d sdb sd rd vdd vss clkgen_delay length=960u plate=57.7u
 xbuffer_phases rc rd td tdb bph1 bph1_b bph2 bph2_b vdd vss clkgen_phases
 .ends clkgen
 
-* Rising-edge delay: charge a cap_cmim through an rppd while in is high, discharge it at once
-* when discharge rises, and square the RC edge
+* Rising-edge delay
 .subckt clkgen_delay in discharge out vdd vss length=480u plate=36.5u
 xr in rc vss rppd w=0.5u l={length}
 xc rc vss cap_cmim w={plate} l={plate}
@@ -68,7 +56,7 @@ xs2_p out sq vdd vdd sg13_hv_pmos w=2u l=0.45u
 cw_rc rc vss 10f
 .ends clkgen_delay
 
-* Phases from two delayed edges: NOR latch, NOR non-overlap with RC delays, gate drivers
+* Phases from two delayed edges
 * The latch sets sd on set and resets it on reset; set and reset never overlap.
 .subckt clkgen_phases set reset sd sdb ph1 ph1_b ph2 ph2_b vdd vss
 

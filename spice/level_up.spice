@@ -1,6 +1,5 @@
 * Level shifter 1.2 V to 3.3 V
-* Cross-coupled PMOS latch with NMOS pull-downs driven by in and its VDDL inverse,
-* then a 3.3 V inverter on each side. Only sg13_hv devices.
+
 .subckt level_up in out out_b vddl vdd vss
 * invert input on vddl
 XNI inb in vss vss sg13_hv_nmos w=2u l=0.45u

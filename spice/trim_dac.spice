@@ -1,17 +1,5 @@
 * Trim DAC, 6 bits and a half-unit cell
-* Unit current from vref/R: an OTA forces vref across R_u (rppd, about 1 Mohm) through an
-* NMOS follower, so I_ref = vref/R_u (1.14 uA at typical) and vref sees only a gate. A PMOS
-* diode of 252 unit fingers takes I_ref, and its gate sets a binary array of the same fingers
-* (W 1 um, L 8 um): I_unit = I_ref/252, about 4.5 nA. The buffer's gm1 comes from the
-* constant-gm bias (rppd), so LSB = 2 I_unit/gm1 (20.4 uV at typical, gm1 0.44 mS) is a ratio
-* of rppd values and of like devices. NMOS switches steer each group: bit high to trimp (raises
-* the bias), low to trimn. half high sends a half unit to trimn (-0.5 LSB), low to trimp. A
-* fixed 1.5-unit cell on trimn centres code 32 with half low at zero shift:
-* shift = (code - 32 - half/2) LSB.
-* Currents: ib diode 5 uA (from bias_gen), tail diode 1 uA, OTA 1 uA, I_ref 1.14 uA,
-* array 0.3 uA.
-* The reference loop is its own subcircuit with its feedback input fb as a port, so that
-* the loop bench can break it there. The DAC closes it by tying fb to vr.
+
 .subckt trim_dac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn vref ib vdd vss
 * force vref across R_u; close the loop at vr
 XREF vref vr vr pd ib vdd vss trim_dac_reference
@@ -19,7 +7,7 @@ XREF vref vr vr pd ib vdd vss trim_dac_reference
 XARR b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn pd vdd vss trim_dac_array
 .ends trim_dac
 
-* Reference loop: OTA, follower and R_u; I_ref leaves at pd
+* Reference loop
 * NMOS pair with a PMOS mirror, so that og can rise to vr plus the follower's Vgs with its
 * body effect (about 1 V at slow_cold) and the pair stays saturated.
 .subckt trim_dac_reference vref fb vr pd ib vdd vss
@@ -47,7 +35,7 @@ XRU vr vss vss rppd w=0.5u l=1900u
 C1 vr vss 10f
 .ends trim_dac_reference
 
-* Steered array: reference diode at pd, binary groups, switches
+* Steered array
 * Every device is built of one unit finger, W 1 L 8, so that the ratios are of like parts;
 * the half unit is two units in series, which halves the current of a long device.
 .subckt trim_dac_array b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn pd vdd vss
