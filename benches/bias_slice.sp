@@ -47,7 +47,7 @@ xuh th half half_b vddl vdd 0 level_up
 xuc tc cal cal_b vddl vdd 0 level_up
 
 * Wire the slice as channel_core does
-xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn vref ib_dac vdd 0 trim_dac
 xbuf det sense force trimp trimn ib_buf ph1 ph1_b ph2 ph2_b vdd 0 buffer
 xcal force sense det_far det cal cal_b vdd 0 cal_switch

@@ -14,7 +14,7 @@ XD3 ib_dac ib_dac vdd vdd sg13_hv_pmos w=50u l=4u ng=5
 vsense vdd sense_top 0
 XD4 ib_cmp ib_cmp sense_top vdd sg13_hv_pmos w=50u l=4u ng=5
 
-XDUT vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+XDUT vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 
 .option method=gear reltol=1e-4
 .control

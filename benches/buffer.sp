@@ -35,7 +35,7 @@ rclk clks clk 500
 xclock clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd vddl 0 clkgen
 
 * bias every block; the comparator output sinks from vdd
-xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 rcmp vdd ib_cmp 10k
 
 * set code 100000, half low, cal low

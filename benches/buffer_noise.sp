@@ -15,7 +15,7 @@ rref vref det 1k noisy=0
 cdet det_far det 6.1p
 rdet det_far det 16.7k noisy=0
 * bias every block; the other outputs sink from vdd
-xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 rctia vdd ib_ctia 10k noisy=0
 rcmp vdd ib_cmp 10k noisy=0
 * hold ph1 high through 500 ohm

@@ -24,7 +24,7 @@ rdsrc dsrc det 1k
 rdet det_far det 16.7k
 cdet det_far det 6.1p
 * bias every block; the CTIA and comparator outputs sink from vdd
-xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 rctia vdd ib_ctia 10k
 rcmp vdd ib_cmp 10k
 * hold the chopper state

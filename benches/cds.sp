@@ -15,8 +15,10 @@ rclamp clamp_src clamp 500
 rclampb clampb_src clamp_b 500
 rtrack vdd track 500
 rtrackb 0 track_b 500
-xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
-xdut in out vref track track_b clamp clamp_b vdd 0 cds
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
+rph2 vdd ph2 500
+rph2b 0 ph2_b 500
+xdut in out vref track track_b clamp clamp_b ph2 ph2_b vdd 0 cds
 xload out 0 cap_cmim w=36.5u l=36.5u
 rstrobe 0 strobe 500
 xcmp out vref strobe cmp ib_cmp vdd vddl 0 comparator

@@ -22,7 +22,7 @@ vdut vdd vdd_clk 0
 xdut clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd_clk vddl 0 clkgen
 
 * bias the loads; the comparator and DAC outputs sink from vdd
-xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 rdac vdd ib_dac 10k
 rcmp vdd ib_cmp 10k
 * 1.1 V through 1 kohm for the inputs
@@ -38,12 +38,13 @@ rrsb 0 rst_b 500
 rpr vdd pre 500
 rprb 0 pre_b 500
 xctia cdet cref cout ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd 0 ctia
-* LPF on the CTIA output, cal and clamp low
+* LPF on the CTIA output, cal, pre and clamp low
 rcal 0 cal 500
 rcalb vdd cal_b 500
+rlpfpre 0 lpf_pre 500
+rlpfpreb vdd lpf_pre_b 500
 rclamp 0 clamp 500
-rclampb vdd clamp_b 500
-xlpf cout lout ph1 ph1_b ph2 ph2_b cal cal_b clamp clamp_b vdd 0 lpf
+xlpf cout lout ph1 ph1_b ph2 ph2_b cal cal_b lpf_pre lpf_pre_b clamp ib_lpf vdd 0 lpf
 * wire load estimate
 cw1 ph1 0 50f
 * wire load estimate

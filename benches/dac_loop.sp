@@ -19,7 +19,7 @@ vlogic vddl 0 {vddl}
 vrefsrc vrs 0 1.1
 rref vrs vref 1k
 * bias every block; the CTIA's and the comparator's sinks draw from vdd through 10 kohm
-xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 rctia vdd ib_ctia 10k
 rcmp vdd ib_cmp 10k
 * set code 100000, half low, cal low

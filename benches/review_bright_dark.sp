@@ -4,15 +4,18 @@ Review run, a bright frame then two dark ones
 * frame's result, read after a bright frame, is compared with the third's,
 * read after a dark one, in percent of the full scale between the first and
 * the third. out must hold through the first half of each reset period, and
-* the low-pass must reach the CTIA's reset level before the clamp opens.
+* the low-pass must reach its reset level before the clamp opens.
+* The bias across the detector is averaged over each frame's integration and
+* over its whole 825 us, reset included, which must agree within 10 uV, and
+* its peak in each reset period is printed.
 .include $ROOT/benches/frame/circuit.sp
 .param dark=0.76n
 iphoto det det_far pwl(0 0 10u 20n 837.5u 20n 837.51u 0)
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(integrator) v(lpf_out)
-tran 20n 2495u 0 100n
+save v(out) v(integrator) v(lpf_out) v(det) v(det_far)
+tran 20n 2513u 0 100n
 rusage totcputime
 
 * Read each frame's result in its hold
@@ -30,9 +33,33 @@ let hold_drift_mv = (hold_high - hold_low) * 1e3
 print hold_drift_mv
 
 * Check the low-pass at the clamp's opening
-meas tran lpf_at_open find v(lpf_out) at=862.4u
-meas tran ctia_at_open find v(integrator) at=862.4u
-let lpf_settle_mv = abs(lpf_at_open - ctia_at_open) * 1e3
+* It returns to the same level after a bright and after a dark frame.
+meas tran lpf_after_bright find v(lpf_out) at=862.4u
+meas tran lpf_after_dark find v(lpf_out) at=2512.4u
+let lpf_settle_mv = abs(lpf_after_bright - lpf_after_dark) * 1e3
 print lpf_settle_mv
+
+* Average the bias over each frame
+let across = v(det_far) - v(det)
+meas tran bias_bright_integration avg across from=37.5u to=837.5u
+meas tran bias_bright_whole avg across from=37.5u to=862.5u
+meas tran bias_second_integration avg across from=862.5u to=1662.5u
+meas tran bias_second_whole avg across from=862.5u to=1687.5u
+meas tran bias_third_integration avg across from=1687.5u to=2487.5u
+meas tran bias_third_whole avg across from=1687.5u to=2512.5u
+let reset_shift_bright_uv = (bias_bright_whole - bias_bright_integration) * 1e6
+let reset_shift_second_uv = (bias_second_whole - bias_second_integration) * 1e6
+let reset_shift_third_uv = (bias_third_whole - bias_third_integration) * 1e6
+print bias_bright_integration bias_bright_whole reset_shift_bright_uv
+print bias_second_integration bias_second_whole reset_shift_second_uv
+print bias_third_integration bias_third_whole reset_shift_third_uv
+
+* Find the peaks in each reset period
+meas tran reset_low_bright min across from=837.5u to=862.5u
+meas tran reset_high_bright max across from=837.5u to=862.5u
+meas tran reset_low_second min across from=1662.5u to=1687.5u
+meas tran reset_high_second max across from=1662.5u to=1687.5u
+meas tran reset_low_third min across from=2487.5u to=2512.5u
+meas tran reset_high_third max across from=2487.5u to=2512.5u
 .endc
 .end

@@ -12,7 +12,7 @@
 * bench can put a probe between them; the other benches join them.
 .subckt ss_slice det det_far vrefc vrefd out bufo force hi lo vddl vdd state=1
 * bias every block; ib_cmp is left open, the comparator is not in the slice
-xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 * hold the chopper state, integrate (rst and pre low)
 rp1 hi ph1 {state == 1 ? 500 : 1e12}
 rp1x lo ph1 {state == 1 ? 1e12 : 500}

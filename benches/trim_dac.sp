@@ -27,7 +27,7 @@ Rdet1 dsrc det 1k
 Cdet det_far det 6.1p
 Rdet det_far det 16.7k
 * bias every block; the CTIA's and the comparator's sinks into 10 kohm
-Xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+Xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 Rctia vdd ib_ctia 10k
 Rcmp vdd ib_cmp 10k
 * control inputs: bench sources through 500 ohm into level shifters

@@ -2,7 +2,7 @@
 * The reference current is set by gm = 1/R of a K = 4 beta multiplier, so every
 * block's gm tracks the rppd resistor and not the mobility. Each output sinks the
 * reference current into the receiving block's own PMOS diode.
-.subckt bias_gen vdd vss ib_ctia ib_buf ib_dac ib_cmp
+.subckt bias_gen vdd vss ib_ctia ib_buf ib_dac ib_cmp ib_lpf
 
 * Mirror the core current
 * gm/ID 10 at 5 uA and L 4u for supply rejection: W 50u from the gm/ID table
@@ -42,4 +42,5 @@ XMO1 ib_ctia ngate vss vss sg13_hv_nmos w=26u l=4u ng=2
 XMO2 ib_buf ngate vss vss sg13_hv_nmos w=26u l=4u ng=2
 XMO3 ib_dac ngate vss vss sg13_hv_nmos w=26u l=4u ng=2
 XMO4 ib_cmp ngate vss vss sg13_hv_nmos w=26u l=4u ng=2
+XMO5 ib_lpf ngate vss vss sg13_hv_nmos w=26u l=4u ng=2
 .ends

@@ -4,7 +4,7 @@
 * C2 / (C2 + C1 + load + comparator input). The clear switch of the reference
 * design's CDS is left out: node A is either tracking or floating together
 * with out.
-.subckt cds in out vref track track_b clamp clamp_b vdd vss
+.subckt cds in out vref track track_b clamp clamp_b ph2 ph2_b vdd vss
 
 * Track the input
 XMTN in track node_a vss sg13_hv_nmos w=2u l=0.5u
@@ -12,8 +12,17 @@ XMTP in track_b node_a vdd sg13_hv_pmos w=6u l=0.5u
 
 * Clamp the output to vref
 * Small gates: their injection is the same every frame, a fixed offset of out.
-XMCN out clamp vref vss sg13_hv_nmos w=1u l=0.5u
-XMCP out clamp_b vref vdd sg13_hv_pmos w=3u l=0.5u
+XMCN out clamp clamped vss sg13_hv_nmos w=1u l=0.5u
+XMCP out clamp_b clamped vdd sg13_hv_pmos w=3u l=0.5u
+
+* Wait for ph2 before clamping
+* The clamp closes when ph2 rises, about 0.3 us after track, so node A reaches
+* the low-pass's reset level while out floats and out comes back to vref by
+* itself. Clamped at once, out would first return its held swing to vref and
+* then draw it back as node A falls, a kick of tens of mV on vref.
+* Twice the clamp gates, so they add little resistance
+XMWN clamped ph2 vref vss sg13_hv_nmos w=2u l=0.5u
+XMWP clamped ph2_b vref vdd sg13_hv_pmos w=6u l=0.5u
 
 * Set the capacitors
 * The comparator's input pair adds about 0.5 pF at out. It does not follow the

@@ -8,7 +8,7 @@
 + ctia_rst ctia_pre cds_track cds_clamp strobe vdd vddl vss
 
 * Bias every block
-XBIAS vdd vss ib_ctia ib_buf ib_dac ib_cmp bias_gen
+XBIAS vdd vss ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 
 * Make the chopper phases, the buffer's about 1.4 us after the CTIA's
 XCLOCK clk ph1 ph1_b ph2 ph2_b bph1 bph1_b bph2 bph2_b vdd vddl vss clkgen
@@ -34,8 +34,8 @@ XCTIA det vref integrator ib_ctia ph1 ph1_b ph2 ph2_b rst_h rst_hb pre_h pre_hb 
 * Filter and double-sample the output
 * The transfer phase (ph2, clk low) spans the rising clk edge, so that
 * both CDS samples read a settled hold capacitor.
-XLPF integrator lpf_out ph1 ph1_b ph2 ph2_b cal_h cal_hb clamp_h clamp_hb vdd vss lpf
-XCDS lpf_out out vref track_h track_hb clamp_h clamp_hb vdd vss cds
+XLPF integrator lpf_out ph1 ph1_b ph2 ph2_b cal_h cal_hb pre_h pre_hb clamp_h ib_lpf vdd vss lpf
+XCDS lpf_out out vref track_h track_hb clamp_h clamp_hb ph2 ph2_b vdd vss cds
 
 * Compare the CDS output with vref
 XCMP out vref strobe_h cmp ib_cmp vdd vddl vss comparator

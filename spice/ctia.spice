@@ -2,7 +2,8 @@
 * PMOS-input folded-cascode OTA with choppers at the input gates, at the folding nodes (pair and
 * sink drains to the NMOS cascode sources) and at the PMOS cascode current sources, so that the
 * single-ended output stays unchopped. Cint 14 pF from det to cp; cp joins out through s_int.
-* rst high: out tied to det. rst and pre high: cp leaves out and sits at vpre (about 0.8 V).
+* rst high: out tied to det. rst and pre high: out tied to det, and about 0.7 us later cp leaves
+* out and settles at vpre (about 0.8 V).
 * ph1 high: straight (det on the out-side gate gb). ph2 high: crossed.
 .subckt ctia det vref out ib ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd vss
 
@@ -95,9 +96,14 @@ xsrp det rst_b out vdd sg13_hv_pmos w=0.6u l=0.45u
 * transient with a NaN at the supply ramp and at reset release. The switch's
 * charge is about 1 fC, 0.5 uV of bias after calibration.
 
-* s_int: cp to out unless precharging
-* x = rst and pre. s_int opens as x rises and closes only after x and its delayed copy
-* are both low, so it never closes while s_pre or s_rst still conduct.
+* s_int and precharge
+* x = rst and pre. While x is high the reset switch first discharges Cint with s_int still
+* closed, so the frame's charge stays inside the loop of Cint and the reset switch and det hardly
+* moves. Only when late, x delayed by about 0.7 us on its rising edge alone, is high does s_int
+* open and the precharge switch take cp to vpre, a step from the det level that is the same
+* every frame. late falls at once with x, the precharge switch opens with rst, and s_int closes
+* about 35 ns after late falls, so it never closes while s_pre or s_rst still conduct and closes
+* before ph1 loads out.
 * make xb = nand(rst, pre)
 xna_p1 xb rst vdd vdd sg13_hv_pmos w=1u l=0.45u
 xna_p2 xb pre vdd vdd sg13_hv_pmos w=1u l=0.45u
@@ -106,41 +112,44 @@ xna_n2 nan pre vss vss sg13_hv_nmos w=1u l=0.45u
 * make x
 xix_n x xb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xix_p x xb vdd vdd sg13_hv_pmos w=1u l=0.45u
-* delay xb by about 35 ns; tau 50 ns
-xrdx xb xbrc vss rppd w=0.5u l=192u
-xcdx xbrc vss cap_cmim w=18.3u l=18.3u
-* restore x, delayed
-xid_n xd xbrc vss vss sg13_hv_nmos w=0.5u l=0.45u
-xid_p xd xbrc vdd vdd sg13_hv_pmos w=1u l=0.45u
-* make sint = nor(x, xd)
-xno_p1 non x vdd vdd sg13_hv_pmos w=2u l=0.45u
-xno_p2 sint xd non vdd sg13_hv_pmos w=2u l=0.45u
-xno_n1 sint x vss vss sg13_hv_nmos w=0.5u l=0.45u
-xno_n2 sint xd vss vss sg13_hv_nmos w=0.5u l=0.45u
+* delay the rising edge of x; tau 1 us, discharged at once by xb
+xrdy x late_rc vss rppd w=0.5u l=961u
+xcdy late_rc vss cap_cmim w=36.5u l=36.5u
+xqdy late_rc xb vss vss sg13_hv_nmos w=1u l=0.45u
+* square the RC edge; long L limits crossing current
+xsy_n late_b late_rc vss vss sg13_hv_nmos w=0.5u l=2u
+xsy_p late_b late_rc vdd vdd sg13_hv_pmos w=1u l=2u
+* make late
+xiy_n late late_b vss vss sg13_hv_nmos w=0.5u l=0.45u
+xiy_p late late_b vdd vdd sg13_hv_pmos w=1u l=0.45u
+* delay late_b by about 35 ns; tau 50 ns
+xrdx late_b late_b_rc vss rppd w=0.5u l=192u
+xcdx late_b_rc vss cap_cmim w=18.3u l=18.3u
+* restore late, delayed
+xid_n late_d late_b_rc vss vss sg13_hv_nmos w=0.5u l=0.45u
+xid_p late_d late_b_rc vdd vdd sg13_hv_pmos w=1u l=0.45u
+* make sint = nor(late, late_d)
+xno_p1 non late vdd vdd sg13_hv_pmos w=2u l=0.45u
+xno_p2 sint late_d non vdd sg13_hv_pmos w=2u l=0.45u
+xno_n1 sint late vss vss sg13_hv_nmos w=0.5u l=0.45u
+xno_n2 sint late_d vss vss sg13_hv_nmos w=0.5u l=0.45u
 * make sint_b
 xis_n sint_b sint vss vss sg13_hv_nmos w=0.5u l=0.45u
 xis_p sint_b sint vdd vdd sg13_hv_pmos w=1u l=0.45u
-* Ramp the s_int gates over about 1 us so that out (at vref, 20 pF load) slides to cp
-* through a slowly closing switch with the loop closed, not by charge sharing into det.
-* ramp sint; tau 1 us
-xrsr sint sintr vss rppd w=0.5u l=961u
-xcsr sintr vss cap_cmim w=36.5u l=36.5u
-* ramp sint_b; tau 1 us
-xrsbr sint_b sintbr vss rppd w=0.5u l=961u
-xcsbr sintbr vss cap_cmim w=36.5u l=36.5u
 * low Ron in the integrating path
-xsi_n cp sintr out vss sg13_hv_nmos w=4u l=0.45u
-xsi_p cp sintbr out vdd sg13_hv_pmos w=8u l=0.45u
+xsi_n cp sint out vss sg13_hv_nmos w=4u l=0.45u
+xsi_p cp sint_b out vdd sg13_hv_pmos w=8u l=0.45u
 
-* precharge: cp to vpre while rst and pre
+* precharge: cp to vpre while rst and late
 * series NMOS; vpre near 0.8 V
 xsp1 cp rst pm vss sg13_hv_nmos w=2u l=0.45u
-xsp2 pm pre vpre vss sg13_hv_nmos w=2u l=0.45u
+xsp2 pm late vpre vss sg13_hv_nmos w=2u l=0.45u
 * divide vref to 0.8 V at 0.83 uA
+* vpre has no capacitor of its own: cp then moves from the det level to vpre with the
+* divider's 260 kohm and Cint, about 3.7 us, a current that the OTA supplies to det without a
+* step, and settles to the same level in every frame well before the release.
 xrpt vref vpre vss rppd w=0.5u l=692u
 xrpb vpre vss vss rppd w=0.5u l=1846u
-* decouple vpre; small for quick recovery
-xcpre vpre vss cap_cmim w=36.5u l=36.5u
 
 * wire load estimates
 * wire load estimate

@@ -3,16 +3,24 @@
 * and shares it with the hold capacitor while the transfer phase is high, which
 * keeps the chopper's flip glitches out of the CDS. In calibration a parallel
 * pair of gates holds both series paths closed, so the CDS follows the CTIA
-* directly and the comparator sees the whole ramp at its strobe. A second pair
-* does the same while the CDS is clamped, in the frame's reset period, so the
-* hold capacitor reaches the CTIA's reset level before the clamp opens and no
-* part of a frame's swing carries into the next.
-.subckt lpf in out ph1 ph1_b ph2 ph2_b cal cal_b clamp clamp_b vdd vss
+* directly and the comparator sees the whole ramp at its strobe.
+* In the frame's reset period the CTIA output is tied to det, so the low-pass
+* never touches it then. The sampling path opens while pre is high, and while
+* the CDS is clamped both capacitors and the CDS input return to the level
+* that a local diode drives, near the CTIA's precharge level. No charge of a
+* finished frame reaches det, vref or the precharge, and every frame starts
+* from the same low-pass state.
+.subckt lpf in out ph1 ph1_b ph2 ph2_b cal cal_b pre pre_b clamp ib vdd vss
 
 * Sample on ph1
 * NMOS and PMOS of equal conductance near 1.1 V to halve the net injection
-XMSN in ph1 sample vss sg13_hv_nmos w=2u l=0.5u
-XMSP in ph1_b sample vdd sg13_hv_pmos w=6u l=0.5u
+XMSN in ph1 gated vss sg13_hv_nmos w=2u l=0.5u
+XMSP in ph1_b gated vdd sg13_hv_pmos w=6u l=0.5u
+
+* Open the sampling path in the frame reset
+* Same size as the sampling gates, so the pair's injection stays balanced
+XMGN gated pre_b sample vss sg13_hv_nmos w=2u l=0.5u
+XMGP gated pre sample vdd sg13_hv_pmos w=6u l=0.5u
 
 * Transfer on ph2
 XMTN sample ph2 out vss sg13_hv_nmos w=2u l=0.5u
@@ -24,11 +32,25 @@ XMBSP in cal_b sample vdd sg13_hv_pmos w=6u l=0.5u
 XMBTN sample cal out vss sg13_hv_nmos w=2u l=0.5u
 XMBTP sample cal_b out vdd sg13_hv_pmos w=6u l=0.5u
 
-* Bypass both while the CDS is clamped
-XMCSN in clamp sample vss sg13_hv_nmos w=2u l=0.5u
-XMCSP in clamp_b sample vdd sg13_hv_pmos w=6u l=0.5u
-XMCTN sample clamp out vss sg13_hv_nmos w=2u l=0.5u
-XMCTP sample clamp_b out vdd sg13_hv_pmos w=6u l=0.5u
+* Return both capacitors to the level while pre and clamp
+* pre is high only in frames, so calibration keeps its bypass alone. The
+* level is near 0.8 V, so NMOS gates pass it with 2.5 V of overdrive.
+* W 4u: 11.5 pF settles through about 1 kohm in tens of ns
+XMRS sample pre reset vss sg13_hv_nmos w=4u l=0.5u
+XMRH out pre reset vss sg13_hv_nmos w=4u l=0.5u
+XMRC reset clamp level vss sg13_hv_nmos w=4u l=0.5u
+
+* Drive the level
+* A diode at 5 uA sits within 0.1 V of the precharge level at every corner,
+* so the first sample of a frame moves the CTIA output little. Its current
+* comes from the bias generator, not from vdd through a resistor, so the
+* level carries no supply ripple.
+* W 8u L 4u: take ib into diode; long L for the mirror's output resistance
+XMLD ib ib vdd vdd sg13_hv_pmos w=8u l=4u
+* W 8u L 4u: copy 5 uA into the level
+XMLS level ib vdd vdd sg13_hv_pmos w=8u l=4u
+* W 4u L 2u: 0.82 V at 5 uA at typical, 0.74 to 0.89 V over the corners
+XMLN level level vss vss sg13_hv_nmos w=4u l=2u
 
 * Set the capacitors
 * 10 pF against about 3.5 pF at out (hold plus the CDS's C2 in series with its

@@ -99,10 +99,10 @@ cdet det_far det 6.1p
 idark det det_far pwl(0 0 10u {dark})
 
 * Wire the signal path
-xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp bias_gen
+xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 xctia det vref integrator ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd 0 ctia
-xlpf integrator lpf_out ph1 ph1_b ph2 ph2_b cal cal_b clamp clamp_b vdd 0 lpf
-xcds lpf_out out vref track track_b clamp clamp_b vdd 0 cds
+xlpf integrator lpf_out ph1 ph1_b ph2 ph2_b cal cal_b pre pre_b clamp ib_lpf vdd 0 lpf
+xcds lpf_out out vref track track_b clamp clamp_b ph2 ph2_b vdd 0 cds
 xcmp out vref strobe cmp ib_cmp vdd vddl 0 comparator
 xbuf det sense force trimp trimn ib_buf bph1 bph1_b bph2 bph2_b vdd 0 buffer
 xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn vref ib_dac vdd 0 trim_dac
