@@ -63,6 +63,8 @@ reviews: cosim
 	$(BLOCKS) review_residual --corner slow_cold --at iphoto=0,2e-8 --at residual=-6.3e-9,6.3e-9 \
 	  --out build/signoff/reviews/residual
 	$(BLOCKS) review_bright_dark --corner typical --out build/signoff/reviews/bright_dark
+	$(BLOCKS) review_bright_dark --corner slow_cold --out build/signoff/reviews/bright_dark_slow_cold
+	$(BLOCKS) review_ripple_unlocked --corner typical --out build/signoff/reviews/ripple_unlocked
 	$(BLOCKS) startup_reltol --corner typical --out build/signoff/reviews/startup_reltol
 
 # Run start-up with the ripple at four phases against clk

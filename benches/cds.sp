@@ -2,7 +2,8 @@ CDS gain with its load
 * The CDS alone: its input from a bench source through 1 kohm, track high,
 * the clamp released at 10 us, then the input steps up by 0.5 V over 1 us at
 * 20 us. out carries the next stage's 2 pF (cap_cmim) and the comparator's
-* input. Gain is the change of out over the change of the input.
+* input, which cal selects as in calibration, the lowest gain. Gain is the
+* change of out over the change of the input.
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vrefsrc vref_src 0 1.1
@@ -21,7 +22,9 @@ rph2b 0 ph2_b 500
 xdut in out vref track track_b clamp clamp_b ph2 ph2_b vdd 0 cds
 xload out 0 cap_cmim w=36.5u l=36.5u
 rstrobe 0 strobe 500
-xcmp out vref strobe cmp ib_cmp vdd vddl 0 comparator
+rcal vdd cal 500
+rcalb 0 cal_b 500
+xcmp out vref strobe cmp ib_cmp cal cal_b vdd vddl 0 comparator
 ccmp cmp 0 10f
 .option method=gear reltol=1e-4
 .control

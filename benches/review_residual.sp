@@ -6,6 +6,7 @@ Review run, headroom with the residual bias of either sign
 * margins of the output's cascodes. Run at slow_cold at 0 and 20 nA, on a
 * seed with a large buffer offset.
 .include $ROOT/benches/frame/circuit.sp
+.include $ROOT/benches/frame/bench_phases.sp
 .param iphoto=0 residual=0 dark=0.76n
 iphoto det det_far pwl(0 0 10u {iphoto})
 iresidual det det_far pwl(0 0 10u {residual})

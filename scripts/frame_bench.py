@@ -1,5 +1,6 @@
 """Frame bench: five frames in parallel at the middle trim code, linearity and gain."""
 
+import argparse
 import math
 import os
 import re
@@ -11,6 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CURRENTS_A = [0.0, 5e-9, 10e-9, 15e-9, 20e-9]
 WINDOW_S = 775e-6
 GAIN_CURRENT_A = 10e-9
+# The unlocked review run: a ripple 625 Hz above 1 MHz slips half a cycle each
+# frame, and every frame starts at another ripple phase (delay from 12.5 us).
+UNLOCKED_PERIOD_S = 1 / 1.000625e6
+UNLOCKED_RUNS = [(0.0, 0.0), (5e-9, 0.2e-6), (10e-9, 0.4e-6), (15e-9, 0.6e-6), (20e-9, 0.8e-6), (20e-9, 0.3e-6)]
+RIPPLE_DELAY_S = 12.5e-6
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -38,6 +44,13 @@ def gain_error_percent(ramp_signal, ramp_dark, current, window, cint):
     """The signal ramp less the dark ramp against I * T / Cint."""
     ideal = current * window / cint
     return 100 * abs((ramp_signal - ramp_dark) - ideal) / ideal
+
+
+def spread_percent(first, second, full_scale):
+    """The difference of two outputs in percent of the full scale."""
+    if full_scale == 0 or not all(math.isfinite(value) for value in (first, second, full_scale)):
+        raise FrameError("need two finite outputs and a full scale that is not zero")
+    return 100 * abs(first - second) / abs(full_scale)
 
 
 def read_figures(text, names):
@@ -73,7 +86,8 @@ def cell_includes(netlist):
 def deck(title, body_path, parameters):
     header = os.environ["SIGNOFF_HEADER"]
     lines = [title, f".include {header}", *cell_includes(os.environ["SIGNOFF_NETLIST"]),
-             (ROOT / "benches" / "frame" / "circuit.sp").read_text(), body_path.read_text()]
+             (ROOT / "benches" / "frame" / "circuit.sp").read_text(),
+             (ROOT / "benches" / "frame" / "bench_phases.sp").read_text(), body_path.read_text()]
     # The last definition of a parameter holds, so these follow the body's defaults.
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     lines += [".end", ""]
@@ -103,25 +117,26 @@ def finish(process, folder, names):
     return read_figures(text, names)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    names = ["frame_out", "frame_ramp", "frame_cint", "frame_far_offset"]
-    try:
-        print("frame: running five frames in parallel at code 100000", flush=True)
-        runs = []
-        for current in CURRENTS_A:
-            run_folder = folder / f"frame_{current * 1e9:02.0f}na"
-            text = deck("Frame run", ROOT / "benches" / "frame" / "run.sp", {"iphoto": current})
-            runs.append((start(run_folder, text), run_folder))
-        results = [finish(process, run_folder, names) for process, run_folder in runs]
-    except FrameError as error:
-        print(f"frame: {error}", file=sys.stderr)
-        # End the runs still going, so a failed bench leaves nothing behind.
-        for process in STARTED:
-            if process.poll() is None:
-                process.kill()
-        return 1
+def run_all(folder, settings, names, jobs):
+    """Run one frame for each set of parameters, at most jobs at a time."""
+    waiting = list(enumerate(settings))
+    running = []
+    results = [None] * len(settings)
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            index, parameters = waiting.pop(0)
+            run_folder = folder / parameters.pop("folder")
+            text = deck("Frame run", ROOT / "benches" / "frame" / "run.sp", parameters)
+            running.append((index, start(run_folder, text), run_folder))
+        index, process, run_folder = running.pop(0)
+        results[index] = finish(process, run_folder, names)
+    return results
 
+
+def locked(folder, names, jobs):
+    print(f"frame: running five frames at code 100000, {jobs} at a time", flush=True)
+    settings = [{"folder": f"frame_{current * 1e9:02.0f}na", "iphoto": current} for current in CURRENTS_A]
+    results = run_all(folder, settings, names, jobs)
     for current, result in zip(CURRENTS_A, results):
         print(f"frame: {current * 1e9:.0f} nA: out {result['frame_out']:.5f} V, ramp {result['frame_ramp']:.5f} V, "
               f"det_far - det {result['frame_far_offset'] * 1e6:.2f} uV", flush=True)
@@ -133,6 +148,48 @@ def main():
     print(f"ramp_inl_pct = {inl_percent(CURRENTS_A, ramps):.4f}")
     print(f"inl_pct = {inl_percent(CURRENTS_A, outputs):.4f}")
     print(f"gain_error_pct = {gain_error_percent(ramps[2], ramps[0], GAIN_CURRENT_A, WINDOW_S, cint):.4f}")
+
+
+def unlocked(folder, names, jobs):
+    print(f"frame: running {len(UNLOCKED_RUNS)} frames with the ripple at {1e-6 / UNLOCKED_PERIOD_S:.6f} MHz, "
+          f"{jobs} at a time", flush=True)
+    settings = [{"folder": f"frame_{current * 1e9:02.0f}na_{offset * 1e9:03.0f}ns", "iphoto": current,
+                 "ripple_period": UNLOCKED_PERIOD_S, "ripple_delay": RIPPLE_DELAY_S + offset}
+                for current, offset in UNLOCKED_RUNS]
+    results = run_all(folder, settings, names, jobs)
+    for (current, offset), result in zip(UNLOCKED_RUNS, results):
+        print(f"frame: {current * 1e9:.0f} nA, ripple {offset * 1e6:.1f} us later: out {result['frame_out']:.5f} V, "
+              f"ramp {result['frame_ramp']:.5f} V, out moves {result['frame_hold_mv']:.3f} mV in the hold", flush=True)
+    currents = [current for current, _ in UNLOCKED_RUNS[:5]]
+    outputs = [result["frame_out"] for result in results[:5]]
+    full_scale = outputs[-1] - outputs[0]
+    print(f"unlocked_inl_pct = {inl_percent(currents, outputs):.4f}")
+    print(f"unlocked_phase_spread_pct = {spread_percent(results[4]['frame_out'], results[5]['frame_out'], full_scale):.4f}")
+    print(f"unlocked_ramp_spread_mv = {abs(results[4]['frame_ramp'] - results[5]['frame_ramp']) * 1e3:.3f}")
+    print(f"unlocked_hold_mv = {max(result['frame_hold_mv'] for result in results):.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--unlocked", action="store_true",
+                        help="run the review frames with the ripple unlocked from clk, each at another phase")
+    arguments = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    # FRAME_JOBS limits the ngspice runs at once on a shared machine.
+    jobs = int(os.environ.get("FRAME_JOBS", "6"))
+    names = ["frame_out", "frame_ramp", "frame_cint", "frame_far_offset", "frame_hold_mv"]
+    try:
+        if arguments.unlocked:
+            unlocked(folder, names, jobs)
+        else:
+            locked(folder, names, jobs)
+    except FrameError as error:
+        print(f"frame: {error}", file=sys.stderr)
+        # End the runs still going, so a failed bench leaves nothing behind.
+        for process in STARTED:
+            if process.poll() is None:
+                process.kill()
+        return 1
     return 0
 
 

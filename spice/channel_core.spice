@@ -38,7 +38,7 @@ XLPF integrator lpf_out ph1 ph1_b ph2 ph2_b cal_h cal_hb pre_h pre_hb clamp_h ib
 XCDS lpf_out out vref track_h track_hb clamp_h clamp_hb ph2 ph2_b vdd vss cds
 
 * Compare the CDS output with vref
-XCMP out vref strobe_h cmp ib_cmp vdd vddl vss comparator
+XCMP out vref strobe_h cmp ib_cmp cal_h cal_hb vdd vddl vss comparator
 
 * Hold the detector's far terminal at det
 XBUF det sense force trimp trimn ib_buf bph1 bph1_b bph2 bph2_b vdd vss buffer

@@ -5,7 +5,18 @@
 * out = 1 when inp > inm. The preamp shields inp and inm from the latch's
 * kickback and divides the latch offset by its gain of about 8.
 * ib sinks about 5 uA from the bias generator; the preamp draws 15 uA.
-.subckt comparator inp inm strobe out ib vdd vddl vss
+* The comparator serves calibration only. While cal is low its input leaves
+* inp and rests on inm, since the input pair's n-well on vdd would otherwise
+* put about 0.35 pF of supply ripple onto the held CDS output.
+.subckt comparator inp inm strobe out ib cal cal_b vdd vddl vss
+
+* connect input in calibration
+* NMOS alone: inp sits near 1.1 V, and a PMOS's well on vdd at inp would
+* couple the ripple again. W 2u L 0.5u: a few kohm against the preamp gate.
+xselect inp cal input vss sg13_hv_nmos w=2u l=0.5u
+* rest input on inm in frames
+* W 1u L 0.5u: carries only the gate's ripple current into inm
+xpark input cal_b inm vss sg13_hv_nmos w=1u l=0.5u
 
 * mirror bias current
 * W 16u L 4u: gm/ID 6 for mirror matching
@@ -17,7 +28,7 @@ xpre_tail pre_tail ib vdd vdd sg13_hv_pmos w=32u l=4u ng=4
 * A PMOS drain rises when its gate falls, so the pair's outputs cross:
 * pre_plus rises with inp.
 * W 60u L 4u: 240 um2 for offset sigma 0.41 mV (Avt 4.5 mV um)
-xpre_inp pre_minus inp pre_tail vdd sg13_hv_pmos w=60u l=4u ng=6
+xpre_inp pre_minus input pre_tail vdd sg13_hv_pmos w=60u l=4u ng=6
 xpre_inm pre_plus inm pre_tail vdd sg13_hv_pmos w=60u l=4u ng=6
 
 * load preamp with resistors
@@ -39,7 +50,7 @@ xstrobe_n precharge strobe vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 * W 4u L 1u: limit current, raise pair gm/ID
 xtail tail precharge vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 
-* sense preamp outputs
+* input preamp outputs
 * W 20u L 1u: offset 1.4 mV over preamp gain; small kick
 xinput_plus drain_plus pre_plus tail vdd sg13_hv_pmos w=20u l=1u ng=2
 xinput_minus drain_minus pre_minus tail vdd sg13_hv_pmos w=20u l=1u ng=2

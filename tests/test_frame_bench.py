@@ -92,3 +92,15 @@ def test_deck_parameters_follow_the_body_defaults(tmp_path, monkeypatch):
     text = frame_bench.deck("Frame run", body, {"iphoto": 2e-08})
     definitions = [line for line in text.splitlines() if line.startswith(".param") and "iphoto" in line]
     assert definitions[-1] == ".param iphoto=2e-08"
+
+
+def test_spread_of_two_outputs():
+    assert frame_bench.spread_percent(1.001, 1.0, 0.5) == pytest.approx(0.2)
+    assert frame_bench.spread_percent(1.0, 1.001, -0.5) == pytest.approx(0.2)
+
+
+def test_spread_needs_a_full_scale():
+    with pytest.raises(frame_bench.FrameError):
+        frame_bench.spread_percent(1.0, 1.001, 0.0)
+    with pytest.raises(frame_bench.FrameError):
+        frame_bench.spread_percent(float("nan"), 1.001, 0.5)

@@ -4,50 +4,25 @@
 * cal_switch in frame mode, wired as in spice/channel_core.spice. The level
 * shifters, clkgen and the logic are left out (startup proves them): each
 * control line and its complement come from bench sources at the supply's
-* level with 5 ns edges through 500 ohm, as a level shifter drives them, and
-* the chopper phases from bench sources with 10 ns edges through 500 ohm,
-* flipping 300 ns after each clk edge with a 40 ns gap, and the buffer's
-* 1.8 us after the edge, as clkgen does.
+* level with 5 ns edges through 500 ohm, as a level shifter drives them.
 * Every run starts from a 10 us supply ramp with the CTIA in reset and the CDS
 * clamped, since the operating point of the core does not converge from
 * scratch. The release at E1 opens both, and E33 = E1 + 800 us ends the frame
 * with the CDS holding out.
 * The photocurrent source takes its waveform from the parameters of run.sp.
-.param release=37.5u ripple_delay=12.5u
+* The chopper phases come from benches/frame/bench_phases.sp, or from clkgen.
+.param release=37.5u ripple_delay=12.5u ripple_period=1u ripple_sign=1
 
 * Ramp the supplies, ripple locked to clk
+* ripple_sign -1 turns the square over with its edges at the same instants.
 vsupply vdd_ramp 0 pwl(0 0 10u {vdd})
-vripple vdd vdd_ramp pulse(-0.025 0.025 {ripple_delay} 10n 10n 490n 1u)
+vripple vdd vdd_ramp pulse({-0.025 * ripple_sign} {0.025 * ripple_sign} {ripple_delay} 10n 10n
++ {ripple_period / 2 - 10n} {ripple_period})
 vlogic vddl 0 pwl(0 0 10u {vddl})
 
 * Feed vref through its source impedance
 vrefsrc vref_src 0 pwl(0 0 10u 1.1)
 rref vref_src vref 1k
-
-* Drive the chopper phases
-* clk would rise at 12.5 us and every 25 us after, so E1 is a rising edge.
-* ph1 is high (straight) while clk is high, ph2 while it is low; the outgoing
-* pair turns off 20 ns before each flip at 12.8 us + k 12.5 us and the
-* incoming pair turns on 20 ns after it.
-vph1 ph1_src 0 pulse(0 {vdd} 12.82u 10n 10n 12.45u 25u)
-vph1b ph1b_src 0 pulse({vdd} 0 12.82u 10n 10n 12.45u 25u)
-vph2 ph2_src 0 pulse({vdd} 0 12.78u 10n 10n 12.53u 25u)
-vph2b ph2b_src 0 pulse(0 {vdd} 12.78u 10n 10n 12.53u 25u)
-rph1 ph1_src ph1 500
-rph1b ph1b_src ph1_b 500
-rph2 ph2_src ph2 500
-rph2b ph2b_src ph2_b 500
-
-* Drive the buffer's phases
-* They flip at 14.3 us + k 12.5 us, 1.5 us after the CTIA's.
-vbph1 bph1_src 0 pulse(0 {vdd} 14.32u 10n 10n 12.45u 25u)
-vbph1b bph1b_src 0 pulse({vdd} 0 14.32u 10n 10n 12.45u 25u)
-vbph2 bph2_src 0 pulse({vdd} 0 14.28u 10n 10n 12.53u 25u)
-vbph2b bph2b_src 0 pulse(0 {vdd} 14.28u 10n 10n 12.53u 25u)
-rbph1 bph1_src bph1 500
-rbph1b bph1b_src bph1_b 500
-rbph2 bph2_src bph2 500
-rbph2b bph2b_src bph2_b 500
 
 * Drive the frame controls
 * High lines follow the supply ramp. rst, pre and clamp fall at E1 and track
@@ -103,7 +78,7 @@ xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 xctia det vref integrator ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd 0 ctia
 xlpf integrator lpf_out ph1 ph1_b ph2 ph2_b cal cal_b pre pre_b clamp ib_lpf vdd 0 lpf
 xcds lpf_out out vref track track_b clamp clamp_b ph2 ph2_b vdd 0 cds
-xcmp out vref strobe cmp ib_cmp vdd vddl 0 comparator
+xcmp out vref strobe cmp ib_cmp cal cal_b vdd vddl 0 comparator
 xbuf det sense force trimp trimn ib_buf bph1 bph1_b bph2 bph2_b vdd 0 buffer
 xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn vref ib_dac vdd 0 trim_dac
 xcal force sense det_far det cal cal_b vdd 0 cal_switch

@@ -17,8 +17,14 @@ meas tran far_offset avg across_detector from=45u to=825u
 meas tran cap_current avg i(vcapref) from=38u to=837u
 let frame_ramp = ramp_end - ramp_start
 let frame_cint = abs(cap_current) * 800u / 1.6
+
+* Take out's movement in the hold
+meas tran hold_high max v(out) from=838u to=844.9u
+meas tran hold_low min v(out) from=838u to=844.9u
+let frame_hold_mv = (hold_high - hold_low) * 1e3
 echo "frame_out = $&out_end"
 echo "frame_ramp = $&frame_ramp"
 echo "frame_cint = $&frame_cint"
 echo "frame_far_offset = $&far_offset"
+echo "frame_hold_mv = $&frame_hold_mv"
 .endc
