@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF_SIM = signoff sim $(CONFIG)
 
 .PHONY: main setup gmid cosim test logic-test ci startup frame noise psrr power ctia_loop buffer_loop \
-        dac_loop bias_start ripple-phases block crossings reviews clean
+        dac_loop bias_start ripple-phases block crossings reviews clkgen-ripple clean
 BLOCKS = signoff sim benches/blocks.toml
 CROSSING_CORNERS = slow_hot fast_low_cold fast_low_hot ss_crossed ff_crossed
 
@@ -66,6 +66,13 @@ reviews: cosim
 	$(BLOCKS) review_bright_dark --corner slow_cold --out build/signoff/reviews/bright_dark_slow_cold
 	$(BLOCKS) review_ripple_unlocked --corner typical --out build/signoff/reviews/ripple_unlocked
 	$(BLOCKS) startup_reltol --corner typical --out build/signoff/reviews/startup_reltol
+
+# Run a dark frame with clkgen's phases at both ripple polarities, outside CI
+clkgen-ripple:
+	for corner in typical slow_cold; do \
+	  $(BLOCKS) review_clkgen_ripple --corner $$corner --at ripple_sign=1,-1 -j 2 \
+	    --out build/signoff/reviews/clkgen_ripple_$$corner || exit 1; \
+	done
 
 # Run start-up with the ripple at four phases against clk
 ripple-phases: cosim
