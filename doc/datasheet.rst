@@ -71,11 +71,16 @@ half an LSB during the trials and is off in the loaded code, so the search round
 pass is bypassed during calibration, so the comparator sees the whole ramp.
 
 After the sixth decision cal_done rises, S_far closes and frames start at the next rising edge. In the reset
-period the CTIA is reset with Cint precharged to about 0.8 V, out holds the last result with out_valid high
-for the first half, and C1, C2 and out are clamped for the second half. While the CDS is clamped the low-pass
-is bypassed, so it reaches the CTIA's reset level before the clamp opens and no part of a frame carries into
-the next. The buffer flips once det has settled from the CTIA's flip, so the step of det between the CTIA's
-chopper states, which grows with the photocurrent, is followed and averages away over each period.
+period the reset switch first discharges Cint inside the CTIA's loop, and about 0.7 us later Cint is
+precharged to about 0.8 V. out holds the last result with out_valid high for the first half, and C1, C2 and
+out are clamped for the second half. The low-pass never touches the CTIA output in the reset period, because
+the reset switch ties it to det. Its sampling path opens, and while the CDS is clamped both low-pass
+capacitors and the CDS input return to the level of a local diode near 0.8 V, so every frame starts from the
+same state and no charge of a finished frame reaches det. The clamp closes when ph2 rises, so out comes
+back to vref by itself first. s_int closes about 35 ns after the reset ends, before the first sample. The
+sample settles through 100 kohm in about 1 us, so a supply ripple edge at the end of ph1 barely reaches it.
+While cal is low the comparator's input is taken off out and rests on vref. The buffer flips once det has
+settled from the CTIA's flip, so the step of det between the CTIA's chopper states, which grows with the photocurrent, is followed and averages away over each period.
 Photocurrent leaving det ramps the output up, and out moves from vref by 0.83 of the CTIA output's
 change over the 800 us of integration.
 

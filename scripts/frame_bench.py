@@ -163,7 +163,9 @@ def unlocked(folder, names, jobs):
     currents = [current for current, _ in UNLOCKED_RUNS[:5]]
     outputs = [result["frame_out"] for result in results[:5]]
     full_scale = outputs[-1] - outputs[0]
+    ramps = [result["frame_ramp"] for result in results[:5]]
     print(f"unlocked_inl_pct = {inl_percent(currents, outputs):.4f}")
+    print(f"unlocked_ramp_inl_pct = {inl_percent(currents, ramps):.4f}")
     print(f"unlocked_phase_spread_pct = {spread_percent(results[4]['frame_out'], results[5]['frame_out'], full_scale):.4f}")
     print(f"unlocked_ramp_spread_mv = {abs(results[4]['frame_ramp'] - results[5]['frame_ramp']) * 1e3:.3f}")
     print(f"unlocked_hold_mv = {max(result['frame_hold_mv'] for result in results):.3f}")

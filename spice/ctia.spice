@@ -102,7 +102,7 @@ xsrp det rst_b out vdd sg13_hv_pmos w=0.6u l=0.45u
 * moves. Only when late, x delayed by about 0.7 us on its rising edge alone, is high does s_int
 * open and the precharge switch take cp to vpre, a step from the det level that is the same
 * every frame. late falls at once with x, the precharge switch opens with rst, and s_int closes
-* about 35 ns after late falls, so it never closes while s_pre or s_rst still conduct and closes
+* about 10 ns after late falls, so it never closes while s_pre or s_rst still conduct and closes
 * before ph1 loads out.
 * make xb = nand(rst, pre)
 xna_p1 xb rst vdd vdd sg13_hv_pmos w=1u l=0.45u
@@ -122,8 +122,10 @@ xsy_p late_b late_rc vdd vdd sg13_hv_pmos w=1u l=2u
 * make late
 xiy_n late late_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 xiy_p late late_b vdd vdd sg13_hv_pmos w=1u l=0.45u
-* delay late_b by about 35 ns; tau 50 ns
-xrdx late_b late_b_rc vss rppd w=0.5u l=192u
+* delay late_b by about 10 ns; tau 12 ns
+* The OTA runs open loop from the reset's end until s_int closes, so the
+* delay covers only the turn-off of the reset and precharge gates.
+xrdx late_b late_b_rc vss rppd w=0.5u l=48u
 xcdx late_b_rc vss cap_cmim w=18.3u l=18.3u
 * restore late, delayed
 xid_n late_d late_b_rc vss vss sg13_hv_nmos w=0.5u l=0.45u
