@@ -67,7 +67,11 @@ vb5 b5_src 0 pwl(0 0 10u {vddl})
 
 * Keep the truncation error tolerance tight: at the default of 7 the step
 * grows across switch edges and the run stops with a step too small at vref.
-.option method=gear reltol=1e-4 trtol=1
+* Set chgtol=1e-16, as every transient deck whose phases come from clkgen.
+* Without it this deck stops at 4.06 us of the supply ramp with a step too
+* small: impact ionization in the level shifters' PMOS turns a Newton
+* excursion into a NaN.
+.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
 .control
 set num_threads=1
 save i(vsupply) i(vlogic) i(vclk) i(vb5) i(vrst) i(vpre) i(vtrack) i(vclamp) v(vdd) v(vddl)
