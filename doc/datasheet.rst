@@ -80,9 +80,10 @@ same state and no charge of a finished frame reaches det. The clamp closes when 
 back to vref by itself first. s_int closes about 35 ns after the reset ends, before the first sample. The
 sample settles through 100 kohm in about 1 us, so a supply ripple edge at the end of ph1 barely reaches it.
 While cal is low the comparator's input is taken off out and rests on vref. The buffer flips once det has
-settled from the CTIA's flip, so the step of det between the CTIA's chopper states, which grows with the photocurrent, is followed and averages away over each period.
-Photocurrent leaving det ramps the output up, and out moves from vref by 0.83 of the CTIA output's
-change over the 800 us of integration.
+settled from the CTIA's flip, so the step of det between the CTIA's chopper states, which grows with the
+photocurrent, is followed and averages away over each period. Photocurrent leaving det ramps the output up,
+and out moves from vref by about 0.84 of the CTIA output's rise above the low-pass's reset level over the
+800 us of integration.
 
 Performance
 -----------
