@@ -139,14 +139,14 @@ column says what has been run on the schematic so far. A row that says
      - Integration starts near 0.8 V and the CTIA must stay linear from 0.4
        to 2.55 V at slow_cold.
      - inl row with the residual bias at -105 and +105 uV
-     - run at slow_cold without mismatch (benches/review_residual.sp, the
-       residual as a 6.3 nA current of either sign): the CTIA output spans
-       0.63 V (0 nA, -105 uV) to 2.78 V (20 nA, +105 uV), rerun with the
-       buffer on its own phases. At the top the PMOS cascode leaves
-       saturation, a Vds margin of -32 mV. Missed: the
-       ramp starts at 0.77 to 0.86 V, and the input choppers' injection
-       adds about 1.2 nA to the dark current. Not rerun with the buffer's
-       second stage at 20 uA. Listed in signoff/pending
+     - run at slow_cold without mismatch on commit c4b0cfe
+       (benches/review_residual.sp, the residual as a 6.3 nA current of
+       either sign, the buffer's second stage at 20 uA and the frame reset
+       of row S1): the CTIA output spans 0.55 V (0 nA, -105 uV) to 2.68 V
+       (20 nA, +105 uV). Missed: at the top the PMOS cascode's Vds falls to
+       59 mV, out of saturation. The ramp starts at 0.77 to 0.80 V, and the
+       input choppers' injection adds about 1.2 nA to the dark current. Not
+       run on a mismatch seed. Listed in signoff/pending
    * - C2
      - major
      - A half-unit cell that adds in the direction of the trial bits shifts
@@ -168,18 +168,15 @@ column says what has been run on the schematic so far. A row that says
      - out holds with out_valid high for the first half of the reset
        period, then C1, C2 and out are clamped together.
      - a 20 nA frame followed by a 0 nA frame
-     - run at the three corners without mismatch, with the buffer's second
-       stage at 20 uA and the CDS at C2 15 pF and C1 0.5 pF
-       (benches/review_bright_dark.sp, 20 nA then two dark frames): the
-       dark frame after the bright one reads 0.038, 0.038 and 0.022 % of
-       full scale from the dark frame after a dark one at typical,
-       slow_cold and fast_hot, against 0.1 %. out moves 5.7, 6.5 and 5.0 mV
-       peak to peak in the first half of the reset period, so it does not
-       hold. The cause is the supply ripple coupled into the floating out
-       through the n-well of the comparator's input pair, which sits on
-       vdd. Tying the well to the pair's tail gives 0.7 to 1.6 mV in a
-       trial but breaks the comparator's kick limit. Open, listed in
-       signoff/pending
+     - run at the three corners without mismatch with the frame reset of
+       row S1 and the comparator's input on vref outside calibration (row
+       S3), benches/review_bright_dark.sp, 20 nA then two dark frames, on
+       commit fa41101 at typical and slow_cold and c4b0cfe at fast_hot: the
+       dark frame after the bright one reads 0.0002, 0.0045 and 0.0005 % of
+       full scale from the dark frame after a dark one, against 0.1 %, and
+       out moves 0.047, 0.116 and 0.046 mV in the first half of the reset
+       period. Before row S3 it moved 5.7, 6.5 and 5.0 mV with the supply
+       ripple
    * - Q1
      - critical
      - A folded-cascode first stage with an NMOS second stage balances 1.75 V
@@ -222,10 +219,9 @@ column says what has been run on the schematic so far. A row that says
      - First-stage offset sigma at most 0.3 mV referred to the input.
      - buffer_offset over 20 seeds, and the frame bench at slow_cold with
        the residual of either sign
-     - run, sigma 236 uV over seeds 1 to 20 at typical with the first bias
-       branches, 162 uV over 16 of them with the second stage at 20 uA, where
-       seeds 1, 2, 5 and 16 stop in their operating point. The headroom run is
-       row C1, missed at +105 uV and 20 nA, run without mismatch
+     - run at typical on commit 86c6cff with the second stage at 20 uA:
+       sigma 188 uV over seeds 1 to 20, every seed through its damped
+       operating point. The headroom run is row C1
    * - Q5
      - major
      - A half Cint in the schematic alone, or a pattern that only moves
@@ -252,8 +248,10 @@ column says what has been run on the schematic so far. A row that says
        buffer make before they break, and the reset switch has no shorted
        dummies. The frame bench runs without repeats.
      - startup at typical with reltol 3e-4 (benches/startup_reltol.sp)
-     - run, now stops at 95 us (node vref NaN) instead of 7.7 us. Open,
-       listed in signoff/pending
+     - run at typical on commit c4b0cfe: it reaches the end of its 120 us
+       with chgtol 1e-16 and set xtrtol=7 (row S4). Before that cure it
+       stopped at 95 us, and before the choppers made before they broke at
+       7.7 us
    * - F2
      - major
      - bias_before_trim was read in a fixed window that matches step 1 only
@@ -279,3 +277,90 @@ column says what has been run on the schematic so far. A row that says
      - run in the CI run of commit 138ea48: gain error 0.104, 0.089 and
        0.056% and INL 0.17, 0.15 and 0.20% of full scale at typical,
        slow_cold and fast_hot; clkgen stagger 1.39 to 1.43 us
+   * - S1
+     - major
+     - The reset switch ties the integrator to det, and the low-pass put its
+       sampling capacitor, still at the frame's end level, on the integrator
+       at the first ph1 of the reset period, and its hold and the CDS node at
+       the clamp. After a 20 nA frame det swung to -156 mV at typical and
+       -175 mV at slow_cold, and s_int closed 0.5 to 0.8 us after rst fell.
+     - The reset switch discharges Cint with s_int closed, and only then
+       does the precharge take cp to vpre. The low-pass opens its sampling
+       path while pre is high and returns both capacitors and the CDS input
+       to a level that a diode drives at 5 uA. s_int closes about 35 ns
+       after the reset.
+     - a 20 nA frame, then two dark frames, with V(det_far) - V(det) saved
+       (benches/review_bright_dark.sp, make reviews)
+     - run at typical and slow_cold without mismatch on commit fa41101: the
+       bias averaged over each whole 825 us period lies within 0.024 to
+       0.047 uV of its average over the integration alone at typical and
+       0.030 to 0.040 uV at slow_cold, against 10 uV. In the reset period
+       det moves from -11.2 to +12.5 mV at typical and -10.8 to +12.0 mV at
+       slow_cold. At fast_hot on commit c4b0cfe the shift is 0.013 to
+       0.022 uV and det moves from -11.5 to +13.1 mV
+   * - S2
+     - major
+     - The noise script named the chopped devices by instance, and an
+       extracted netlist gives each finger a name of its own, so the noise
+       row would lose its value on the drawn core. Five benches read
+       internal CTIA and buffer nets.
+     - The noise bench selects chopped devices by their kind and the nets at
+       their terminals and sums their fingers. spice/probed_nets.toml lists
+       every internal net that a bench reads, for the layout to label.
+     - noise, psrr, ctia_loop and buffer_loop at typical before and after;
+       tests/test_probed_nets.py
+     - run: noise 15.97 pA, psrr 36.968 dB and the loops' phase margins
+       76.638 and 77.312 degrees at typical, the same to every digit
+       printed before and after. The test finds every listed net in the
+       schematic and no unlisted read
+   * - S3
+     - major
+     - The comparator's input pair has its n-well on vdd and put about
+       0.35 pF of the supply ripple onto the held out, 5.0 to 6.5 mV peak to
+       peak (row C4). With the ripple at 1.000625 MHz the two CDS samples
+       fall in opposite half cycles.
+     - The comparator serves calibration only. While cal is low an NMOS
+       switch takes its input off out and rests it on vref.
+     - the frame bench with the ripple at 1.000625 MHz, each of the five
+       currents at another ripple phase and 20 nA at two
+       (review_ripple_unlocked, make reviews); the comparator bench for the
+       kick
+     - run at typical on commit fa41101: out moves at most 0.047 mV in the
+       hold. Missed: INL 0.64 % against 0.5 % and the two phases at 20 nA
+       0.37 % of full scale apart against 0.1 %. The CTIA ramp carries it,
+       INL 0.54 % and 1.65 mV between the two phases, the effect of row S5.
+       The comparator bench prints a kick of 0.34, 0.31 and 0.38 mV at
+       typical, slow_cold and fast_hot on commit c4b0cfe, against 1 mV.
+       Listed in signoff/pending
+   * - S4
+     - critical
+     - Slow_cold mismatch seeds of the startup bench stopped in the supply
+       ramp with a step too small and a NaN at every node, so the main row
+       had no value on half the slow_cold seeds, and the tolerances that
+       would cut the CI time hit the same stop.
+     - chgtol 1e-16 C and set xtrtol=7 in every deck with clkgen or the
+       logic, so the step stays short through the regenerative flips of
+       clkgen and the level shifters and no Newton excursion reaches the
+       impact-ionization NaN. pivtol 1e-18 keeps the first ordering at
+       slow_cold from filling in. doc/failures.rst gives the trace.
+     - make ramp-stops, the first 8 us of the startup circuit at typical and
+       slow_cold, 8 seeds each, with and without the logic; the CI run
+     - run: 16 of 32 stop on commit b437d6e and none on 86c6cff, 58567a3
+       and c4b0cfe. In the CI run of commit 27f0e24 all 18 startup runs
+       gave a value, and the buffer offset bench runs all 20 seeds (row Q4)
+   * - S5
+     - major
+     - The 1 MHz ripple is the chopper's 25th harmonic, so what it does at
+       each flip comes out as DC, and its polarity against clk moves the
+       dark level. Calibration absorbs it at the phase it sees.
+     - Recorded, not cured yet.
+     - a dark frame with clkgen's phases and the ripple locked to clk at
+       either polarity (benches/review_clkgen_ripple.sp, make clkgen-ripple)
+     - run on commit fa41101: the CTIA ramp over 31 periods reads 131.2 and 118.6 mV at the two
+       polarities at typical, 12.6 mV apart or 0.23 nA at the input, and
+       177.2 and 171.2 mV at slow_cold, 6.0 mV apart (the second polarity at
+       slow_cold on commit c4b0cfe, with the same circuit). V(det_far) -
+       V(det) over the frame moves by 1.1 and 0.9 uV. Before the frame reset
+       of row S1 the ramps at typical were 164.7 and 66.7 mV. A ripple that
+       drifts against clk after calibration still moves the output by up to
+       0.11 nA, twice the noise limit. Listed in signoff/pending

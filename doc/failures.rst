@@ -327,7 +327,33 @@ the fix that stands in the sources now.
        about 0.35 pF of vdd into out, which floats on about 3 pF. The
        comparator bench left the ripple out as common to both inputs, but
        inp floats on the CDS while inm sits on the decoupled vref.
-     - None yet. Tying the pair's n-well to its tail cuts the movement to
-       0.7 to 1.6 mV in a trial, but the pair then runs short of headroom
-       at a common mode of 0.7 V and the comparator's kick reaches 2.5 mV
-       at fast_hot against 1 mV, so the comparator needs resizing first.
+     - The comparator serves calibration only. While cal is low an NMOS
+       switch takes its input off out and rests it on vref. In the review
+       run of commit c4b0cfe out moves 0.047 and 0.116 mV in the hold at
+       typical and slow_cold, and the comparator bench prints a kick of
+       0.31 to 0.38 mV at the three corners. Tying the pair's n-well to its
+       tail, tried first, cut the movement only to 0.7 to 1.6 mV and raised
+       the kick to 2.5 mV at fast_hot.
+   * - ctia and lpf
+     - After a 20 nA frame the detector swung to -156 mV for about 1.2 us at
+       the first ph1 of the reset period and to -39 mV at the clamp, -17.9 uV
+       on the bias averaged over that period at typical and -31.4 uV at
+       slow_cold. s_int closed 0.5 to 0.8 us after rst fell, while ph1 loaded
+       out with the loop open.
+     - The reset switch ties the integrator to det, and the low-pass put its
+       10 pF sampling capacitor, still at the frame's end level, on the
+       integrator at the first ph1, and its hold capacitor and the CDS node at
+       the clamp. s_int closed through a 1 us RC ramp on its gates.
+     - The reset switch discharges Cint with s_int still closed, and only
+       0.7 us later s_int opens and the precharge takes cp to vpre. The
+       low-pass opens its sampling path while pre is high and returns both
+       capacitors and the CDS input to a level that a diode drives at 5 uA.
+       s_int closes about 35 ns after the reset. The reset period now moves
+       det by -11 to +12 mV and the period's bias by under 0.05 uV.
+   * - power bench
+     - The power bench stopped at 4.06 us of the supply ramp with a step too
+       small.
+     - It takes its phases from clkgen and its lines through the level
+       shifters, whose flips lead to the impact-ionization NaN of the
+       start-up stops.
+     - chgtol 1e-16, as every transient deck whose phases come from clkgen.

@@ -1,7 +1,4 @@
 * Constant-gm bias generator
-* The reference current is set by gm = 1/R of a K = 4 beta multiplier, so every
-* block's gm tracks the rppd resistor and not the mobility. Each output sinks the
-* reference current into the receiving block's own PMOS diode.
 .subckt bias_gen vdd vss ib_ctia ib_buf ib_dac ib_cmp ib_lpf
 
 * Mirror the core current

@@ -1,9 +1,4 @@
 * Correlated double sampler
-* C2 couples the low-pass output to out while out floats, so out moves from
-* vref by the change of the input since the clamp opened, scaled by
-* C2 / (C2 + C1 + load + comparator input). The clear switch of the reference
-* design's CDS is left out: node A is either tracking or floating together
-* with out.
 .subckt cds in out vref track track_b clamp clamp_b ph2 ph2_b vdd vss
 
 * Track the input

@@ -1,9 +1,4 @@
 * Channel analog core
-* Every analog block of the channel with its level shifters. The control
-* inputs are VDDL-level lines from the control logic, or from a bench that
-* drives them through a source impedance.
-* The port integrator is the CTIA output, brought out for the small-signal
-* benches, which close a DC path across Cint there.
 .subckt channel_core det det_far vref out integrator clk cmp trim0 trim1 trim2 trim3 trim4 trim5 half cal
 + ctia_rst ctia_pre cds_track cds_clamp strobe vdd vddl vss
 

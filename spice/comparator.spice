@@ -1,13 +1,4 @@
 * Preamplified StrongARM comparator
-* A continuous PMOS preamplifier with resistor loads drives a PMOS-input
-* StrongARM on vdd, NAND set-reset latch, down shift to vddl.
-* strobe high evaluates, low precharges every latch node to vss.
-* out = 1 when inp > inm. The preamp shields inp and inm from the latch's
-* kickback and divides the latch offset by its gain of about 8.
-* ib sinks about 5 uA from the bias generator; the preamp draws 15 uA.
-* The comparator serves calibration only. While cal is low its input leaves
-* inp and rests on inm, since the input pair's n-well on vdd would otherwise
-* put about 0.35 pF of supply ripple onto the held CDS output.
 .subckt comparator inp inm strobe out ib cal cal_b vdd vddl vss
 
 * connect input in calibration

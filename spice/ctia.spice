@@ -1,12 +1,4 @@
 * Chopper CTIA
-* PMOS-input folded-cascode OTA with choppers at the input gates, at the folding nodes (pair and
-* sink drains to the NMOS cascode sources) and at the PMOS cascode current sources, so that the
-* single-ended output stays unchopped. Cint 14 pF from det to cp; cp joins out through s_int.
-* rst high: out tied to det. rst and pre high: out tied to det, and about 0.7 us later cp leaves
-* out and settles at vpre (about 0.8 V).
-* ph1 high: straight (det on the out-side gate gb). ph2 high: crossed.
-* The benches read the internal nets listed under [ctia] in spice/probed_nets.toml; the layout
-* labels them, and a renamed net must be renamed there too.
 .subckt ctia det vref out ib ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd vss
 
 * bias from ib (5 uA sink)

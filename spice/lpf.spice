@@ -1,15 +1,4 @@
 * Switched-capacitor low-pass
-* The sampling capacitor takes the CTIA output while the sample phase is high
-* and shares it with the hold capacitor while the transfer phase is high, which
-* keeps the chopper's flip glitches out of the CDS. In calibration a parallel
-* pair of gates holds both series paths closed, so the CDS follows the CTIA
-* directly and the comparator sees the whole ramp at its strobe.
-* In the frame's reset period the CTIA output is tied to det, so the low-pass
-* never touches it then. The sampling path opens while pre is high, and while
-* the CDS is clamped both capacitors and the CDS input return to the level
-* that a local diode drives, near the CTIA's precharge level. No charge of a
-* finished frame reaches det, vref or the precharge, and every frame starts
-* from the same low-pass state.
 .subckt lpf in out ph1 ph1_b ph2 ph2_b cal cal_b pre pre_b clamp ib vdd vss
 
 * Slow the sample

@@ -19,6 +19,22 @@ control logic on the 1.2 V supply runs the calibration and the 33-period frames.
    bias_gen feeds every block. clkgen makes the chopper phases of the CTIA and, 1.4 µs later, of the buffer from clk.
 ```
 
+Each block is one file in `spice/`, and its design notes are on a page of its own.
+
+| block | netlist | page |
+|---|---|---|
+| CTIA, the chopper OTA with Cint, reset and precharge | `spice/ctia.spice` | [doc/blocks/ctia.rst](doc/blocks/ctia.rst) |
+| buffer, the chopped two-stage Miller follower | `spice/buffer.spice` | [doc/blocks/buffer.rst](doc/blocks/buffer.rst) |
+| calibration switches S_far, S_cal and R_cal | `spice/cal_switch.spice` | [doc/blocks/cal_switch.rst](doc/blocks/cal_switch.rst) |
+| trim DAC, 6 bits and a half-unit cell | `spice/trim_dac.spice` | [doc/blocks/trim_dac.rst](doc/blocks/trim_dac.rst) |
+| switched-capacitor low-pass | `spice/lpf.spice` | [doc/blocks/lpf.rst](doc/blocks/lpf.rst) |
+| CDS | `spice/cds.spice` | [doc/blocks/cds.rst](doc/blocks/cds.rst) |
+| comparator | `spice/comparator.spice` | [doc/blocks/comparator.rst](doc/blocks/comparator.rst) |
+| clock generator | `spice/clkgen.spice` | [doc/blocks/clkgen.rst](doc/blocks/clkgen.rst) |
+| level shifter 1.2 V to 3.3 V | `spice/level_up.spice` | [doc/blocks/level_up.rst](doc/blocks/level_up.rst) |
+| bias generator | `spice/bias_gen.spice` | [doc/blocks/bias_gen.rst](doc/blocks/bias_gen.rst) |
+| analog core and channel with its logic | `spice/channel_core.spice`, `spice/channel.spice` | [doc/blocks/channel.rst](doc/blocks/channel.rst) |
+
 ## Results
 
 Every figure below comes from the schematic of every block, simulated in ngspice 45 with the kit's models, and
@@ -47,16 +63,15 @@ none comes from a model.
 | buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught | CI run |
 
 The block figures come from the block benches of `benches/blocks.toml`, run one at a time with `signoff sim`
-outside CI, without mismatch unless the row says otherwise. Four of the 20 seeds of the buffer offset bench
-stopped in their operating point with a NaN at every node, so its sigma holds the other 16. With the buffer's
-earlier bias branches all 20 ran and gave 236 µV.
+outside CI, without mismatch unless the row says otherwise. The buffer offset sigma comes from all 20 seeds of
+the buffer offset bench at commit 86c6cff, whose operating point is damped.
 
 | block figure | budget | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | trim LSB | 16 to 25 µV | 20.6 µV | 20.0 µV | 21.0 µV |
 | trim range below and above the middle code | ≥ 500 µV | 658 / 637 µV | 639 / 619 µV | 672 / 651 µV |
 | buffer systematic average offset, choppers and ripple on | ≤ 50 µV | 16.8 µV | 20.9 µV | 12.8 µV |
-| buffer first-stage offset sigma, 16 of 20 seeds | ≤ 0.3 mV | 162 µV | | |
+| buffer first-stage offset sigma, 20 seeds | ≤ 0.3 mV | 188 µV | | |
 | buffer white noise | ≤ 12 nV/√Hz | 10.3 nV/√Hz | 9.7 nV/√Hz | 11.0 nV/√Hz |
 | buffer supply current | ≤ 130 µA | 90 µA | 71 µA | 119 µA |
 | clkgen flip skew between clk edges, CTIA and buffer phases | ≤ 50 ns | 0.25 ns | 0.73 ns | 0.09 ns |
@@ -135,6 +150,8 @@ Run the tests:
 | `make ripple-phases` | the startup bench with the supply ripple at 0, 90, 180 and 270 degrees |
 | `make crossings` | each block's shortest bench at the crossing corners of `benches/blocks.toml`, and startup with an unlocked ripple |
 | `make reviews` | the review runs of `doc/design_review.rst` |
+| `make clkgen-ripple` | a dark frame with clkgen's phases at both ripple polarities, at typical and slow_cold |
+| `make ramp-stops` | the first 8 µs of the startup circuit on 8 seeds at typical and slow_cold, with and without the logic, and how many stop |
 | `make gmid` | the gm/ID tables at the three corners |
 | `make ci` | `.ci/run` |
 
