@@ -88,7 +88,7 @@ and out moves from vref by about 0.84 of the CTIA output's rise above the low-pa
 Performance
 -----------
 
-The table gives the schematic figures of the runs named in the README, at typical unless it says otherwise.
+The table gives the schematic figures of the CI run of commit b4a0e36, at typical unless it says otherwise.
 The CI run of ``signoff run signoff/channel.toml`` prints every row at every corner, and ``signoff/pending``
 lists what is not met.
 
@@ -100,7 +100,7 @@ lists what is not met.
      - schematic
    * - bias after calibration
      - 150 uV
-     - 0.7 to 24.3 uV over the three corners, six mismatch seeds at typical and fast_hot and three at slow_cold
+     - 0.2 to 30.7 uV over the three corners, six mismatch seeds at each
    * - calibration done after the supply is valid
      - 350 us
      - 322.4 us
@@ -112,12 +112,12 @@ lists what is not met.
      - 37.0 dB, worse chopper state
    * - integrated output at 10 nA against I T / Cint
      - 1 %
-     - 0.123 to 0.176 % over the three corners
+     - 0.002 to 0.032 % over the three corners
    * - integral nonlinearity, 0 to 20 nA
      - 0.5 % FS
-     - 0.167 to 0.213 % over the three corners
+     - 0.040 % at each of the three corners
    * - power, both supplies
      - 1.1 mW
-     - 0.61 mW at typical
+     - 0.65 mW at typical
 
 .. image:: startup.png

@@ -195,14 +195,14 @@ column says what has been run on the schematic so far. A row that says
        signal path alone at the middle code with no search, and each bench
        is costed from its CPU time.
      - CPU seconds of every bench from the CI run, 12,000 in all
-     - run, see the README. Missed: the CI run took more than 12,000
-       CPU-seconds. KLU runs the startup bench more than five times slower,
-       reltol 3e-4 stops it, and ngspice's default truncation tolerance
-       stops it with a NaN at clkgen's chopper flips, also when the ramp
-       keeps the tolerance of 1 and the run raises it at 11 us. Default
-       truncation is kept only in the frame bench, which has no logic.
-       reltol 3e-4 in the frame bench saves about 25 % but moves the gain
-       error at typical by 0.022 percentage points, over the 0.01 allowed
+     - run in the CI run of commit b4a0e36: 27,033 CPU-seconds against
+       12,000, startup 19,102 and frame 6,202. Missed. The cure of row S4
+       lets every run go through at the kit's tolerances, and pivtol 1e-18
+       cut the slow_cold runs by 20 to 40 %. KLU makes the frame bench more
+       than ten times slower, reltol 3e-4 in the startup bench still stops
+       2 of the 32 ramp runs, and reltol 2e-4 in the frame bench moves the
+       gain error at typical by 0.012 percentage points, over the 0.01
+       allowed. Listed in signoff/pending
    * - Q3
      - major
      - A chopped device's flicker taken at its 40 kHz value carries the

@@ -44,13 +44,13 @@ none comes from a model.
 
 | row | limit | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| bias after calibration, six mismatch seeds | ≤ 150 µV | 0.9 to 21.5 µV | 3.7 to 24.3 µV, three seeds | 0.7 to 16.6 µV | CI run |
-| bias before trim, reported, six seeds | | 14.5 to 43.7 µV | 16.4 to 38.6 µV, three seeds | 25.3 to 43.9 µV | CI run |
+| bias after calibration, six mismatch seeds | ≤ 150 µV | 0.2 to 20.9 µV | 4.2 to 29.8 µV | 0.4 to 30.7 µV | CI run |
+| bias before trim, reported, six seeds | | 18.9 to 46.6 µV | 18.4 to 46.2 µV | 29.5 to 43.4 µV | CI run |
 | calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs | CI run |
-| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.125 % | 0.176 % | 0.123 % | CI run |
-| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.171 % | 0.167 % | 0.213 % | CI run |
-| integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.014 % | 0.014 % | 0.015 % | CI run |
-| V(det_far) − V(det) at 20 nA, residual bias | | −25.6 µV | −30.1 µV | −17.6 µV | CI run |
+| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.003 % | 0.032 % | 0.002 % | CI run |
+| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.040 % | 0.040 % | 0.040 % | CI run |
+| integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.002 % | 0.004 % | 0.002 % | CI run |
+| V(det_far) − V(det) at 20 nA, residual bias | | −25.0 µV | −29.1 µV | −14.1 µV | CI run |
 | noise over one frame, estimate from .noise | ≤ 50 pA | 16.0 pA | 15.1 pA | 17.0 pA | CI run |
 | buffer noise at 1 Hz, choppers standing still | | 752 nV/√Hz | 691 nV/√Hz | 826 nV/√Hz | CI run |
 | buffer supply rejection at 100 kHz, worse chopper state | ≥ 26 dB | 37.0 dB | 37.3 dB | 36.8 dB | CI run |
@@ -58,7 +58,7 @@ none comes from a model.
 | buffer loop phase margin, both chopper states | ≥ 45° | 77.3° | 75.4° | 77.5° | CI run |
 | trim DAC reference loop phase margin | ≥ 45° | 85.6° | 85.5° | 85.7° | CI run |
 | bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs | CI run |
-| power, both supplies | ≤ 1.1 mW | 0.61 mW | | | CI run |
+| power, both supplies | ≤ 1.1 mW | 0.65 mW | | | CI run |
 | logic outputs unknown after reset | 0 | 0 | | | CI run |
 | buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught | CI run |
 
@@ -74,18 +74,17 @@ the buffer offset bench at commit 86c6cff, whose operating point is damped.
 | buffer first-stage offset sigma, 20 seeds | ≤ 0.3 mV | 188 µV | | |
 | buffer white noise | ≤ 12 nV/√Hz | 10.3 nV/√Hz | 9.7 nV/√Hz | 11.0 nV/√Hz |
 | buffer supply current | ≤ 130 µA | 90 µA | 71 µA | 119 µA |
-| clkgen flip skew between clk edges, CTIA and buffer phases | ≤ 50 ns | 0.25 ns | 0.73 ns | 0.09 ns |
+| clkgen flip skew between clk edges, CTIA and buffer phases | ≤ 50 ns | 0.25 ns | 0.72 ns | 0.09 ns |
 | clkgen non-overlap, CTIA and buffer phases | ≥ 20 ns | 37.5 / 37.3 ns | 36.9 / 36.8 ns | 37.9 / 37.7 ns |
 | buffer flip after the CTIA's flip | | 1.42 µs | 1.39 µs | 1.43 µs |
-| CDS gain with the 2 pF load | ≥ 0.8 | 0.835 | 0.834 | 0.835 |
+| CDS gain with the 2 pF load | ≥ 0.8 | 0.834 | 0.833 | 0.835 |
 | buffer residual at code 100000 with half high, DC | | −10.3 µV | −10.0 µV | −10.4 µV |
 
-The CI run is `.ci/run` on a clean clone of commit b555837, which runs `signoff run signoff/channel.toml`
-whole. It ended SIGNOFF OPEN. Three of the six slow_cold seeds of the startup bench gave no value. Seeds 2 and 3
-stopped with a step too small in the supply ramp, at 3.6 and 3.3 µs, with a NaN at every node. Seed 6 ran out
-of its 40 minutes, because other runs shared the machine and it got 1,691 CPU-seconds in that time. So the
-slow_cold startup figures hold seeds 1, 4 and 5. Rows that are not met, and every part that is not built yet,
-stand in `signoff/pending` with their best figure and reason.
+The CI run is `.ci/run` on a clean clone of commit b4a0e36, which runs `signoff run signoff/channel.toml`
+whole. It ended SIGNOFF OPEN, and all 18 startup runs gave a value. Rows that are not met, and every part that is
+not built yet, stand in `signoff/pending` with their best figure and reason. The clkgen and CDS figures of the
+block table come from runs of that commit's circuit, and the other block figures from the same blocks at earlier
+commits.
 
 The crossings ran each block's shortest bench once without mismatch, with `signoff sim benches/blocks.toml`
 outside CI. slow_hot is ss at 3.0 V and 85 °C, fast_low is ff at 3.0 V, ss_crossed is ss with res bcs and cap
@@ -104,8 +103,11 @@ switches as load.
 
 The level shifter and the comparator ran at sf_cold and fs_cold (VDDL 1.08 V, VDD 3.6 V, −20 °C). The shifter
 flips in 4.3 and 4.6 ns, and the comparator decides every strobe of its bench at both. The startup bench with
-the ripple unlocked from clk, at typical without mismatch, calibrates to 13.2 µV at 0.99 MHz and 43.9 µV at
+the ripple unlocked from clk, at typical without mismatch on commit b555837, calibrates to 13.2 µV at 0.99 MHz and 43.9 µV at
 1.01 MHz, with cal_done at 322.4 µs in both.
+
+The review runs outside CI, among them the frame reset, the comparator's input, the supply-ramp stops and the
+ripple's polarity, stand with their results in `doc/design_review.rst` (rows S1 to S5).
 
 ![Power-up calibration](doc/startup.png)
 
@@ -137,7 +139,7 @@ Run the tests:
 | `scripts/` | the measurement scripts behind the frame, noise and logic figures |
 | `gmid/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and their generator (`make gmid`) |
 | `tests/` | pytest tests of the scripts, and the Icarus tests of the logic |
-| `doc/` | the design review, the design failures and the datasheet |
+| `doc/` | the design review, the design failures, the datasheet and a page for each block (`doc/blocks/`) |
 
 ## Make targets
 
@@ -157,27 +159,39 @@ Run the tests:
 
 ## CPU time
 
-The table gives the CPU seconds of each bench in the CI run of commit b555837, read from its ngspice processes
-every 5 s, so a figure can be up to 5 s short for each run. The planted fault's runs are not in the table. The
-bias_start and logic benches took less than 5 s a run. Two slow_cold startup runs stopped at about 3 µs and one
-ran out of time. The whole run took 27,133 CPU-seconds (`time` on `.ci/run`, user and system), 63 minutes on 8
-cores while up to three other ngspice runs shared the machine, which also makes each process slower. That misses
-the budget of 12,000 CPU-seconds, and on 2 cores it would take about 3.8 hours against the 120 minutes that a CI
-run may take. A startup run at typical took 906 to 1,005 CPU-seconds, against 837 on average in the CI run of
-commit 138ea48. KLU runs the startup bench more than five times slower, and reltol 3e-4 and ngspice's default
-truncation tolerance stop it with a step too small, so none is used. reltol 3e-4 in the frame bench saves about
-25 % but moves the gain error at typical by 0.022 percentage points, more than the 0.01 that a cut may move it.
+The table gives the CPU seconds of each bench in the CI run of commit b4a0e36, read from its ngspice processes
+every 5 s, so a figure can be up to 5 s short for each run. Nothing else ran on the machine. The bias_start and
+logic benches took less than 5 s a run. The whole run took 27,033 CPU-seconds (`time` on `.ci/run`, user and
+system), 64 minutes on 8 cores. That misses the budget of 12,000 CPU-seconds, and on 2 cores it would take
+about 3.8 hours against the 120 minutes that a CI run may take. The longest startup run took 1,142 CPU-seconds
+against its time-out of 90 minutes.
 
 | bench | runs | typical | slow_cold | fast_hot | total |
 |---|---|---|---|---|---|
-| startup | 18 | 5780 | 6732 | 6078 | 18590 |
-| frame | 15 | 2122 | 2663 | 2133 | 6918 |
-| noise | 3 | 15 | 19 | 14 | 48 |
-| psrr | 3 | 37 | 61 | 34 | 132 |
-| power | 1 | 403 | | | 403 |
-| ctia_loop | 3 | 158 | 293 | 137 | 588 |
-| buffer_loop | 6 | 73 | 96 | 62 | 231 |
-| dac_loop | 3 | 4 | 11 | 5 | 20 |
+| startup | 18 | 6343 | 6692 | 6068 | 19102 |
+| frame | 15 | 2028 | 2088 | 2086 | 6202 |
+| noise | 3 | 13 | 14 | 17 | 44 |
+| psrr | 3 | 26 | 29 | 30 | 86 |
+| power | 1 | 649 | | | 649 |
+| ctia_loop | 3 | 149 | 168 | 166 | 484 |
+| buffer_loop | 3 | 38 | 46 | 43 | 127 |
+| dac_loop | 3 | 9 | 11 | 9 | 29 |
 | bias_start | 3 | under 5 | under 5 | under 5 | under 15 |
 | logic | 1 | under 5 | | | under 5 |
-| all | | | | | 27133 |
+| buffer without its Miller capacitor, planted fault | 3 | 34 | 49 | 49 | 132 |
+| all | | | | | 27033 |
+
+Every cut of the simulator settings was checked against the figures before it. The cure of the step-too-small
+stops (chgtol 1e-16 and set xtrtol=7, `doc/failures.rst`) moved the bias at typical without mismatch by 0.5 µV
+and costs about a tenth more per startup run. pivtol 1e-18 keeps the first ordering at slow_cold from filling in
+and cut the slow_cold runs by 20 to 40 % with every figure unchanged. These attempts did not bring the run within
+budget.
+
+| attempt | result |
+|---|---|
+| KLU in place of the default solver | startup runs faster, the frame bench more than ten times slower |
+| reltol 3e-4 in the startup bench, with the cure | 2 of the 32 runs of `make ramp-stops` stop |
+| ngspice's default truncation tolerance before the cure | startup stops with a NaN at clkgen's flips |
+| reltol 2e-4 in the frame bench | saves about 20 % but moves the gain error at typical by 0.012 percentage points, over the 0.01 allowed |
+| step held to 5 ns | 2 of the 32 ramp runs stop |
+
