@@ -74,8 +74,8 @@ vrstb rstbs 0 pwl(0 0 40u 0 40.01u {vdd})
 rrst rsts rst 500
 rrstb rstbs rst_b 500
 rpre rsts pre 500
-rpreb rstbs pre_b 500
-xctia det vref integrator ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd 0 ctia
+xctia det vref integrator cp ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ctia
+xctia_control cp integrator vref rst pre vdd 0 ctia_control
 * LPF sampling cap on the CTIA output
 xload integrator 0 cap_cmim w=81.6u l=81.6u
 * wire load estimate, as channel_core

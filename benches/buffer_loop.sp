@@ -21,7 +21,7 @@
 * layout labels on metal, so an extracted core keeps their names.
 .include $ROOT/benches/ss_slice.inc
 .nodeset v(det)=1.1 v(det_far)=1.1 v(force)=1.1 v(bo)=1.1 v(xs.sense)=1.1 v(out)=1.5
-+ v(xs.xctia.xb)={vdd} v(xs.xctia.x)=0 v(xs.xctia.late)=0 v(xs.xctia.late_b)={vdd} v(xs.xctia.late_d)=0 v(xs.xctia.sint)={vdd} v(xs.xctia.sint_b)=0
++ v(xs.xctia_control.xb)={vdd} v(xs.xctia_control.x)=0 v(xs.xctia_control.late)=0 v(xs.xctia_control.late_b)={vdd} v(xs.xctia_control.late_d)=0 v(xs.xctia_control.sint)={vdd} v(xs.xctia_control.sint_b)=0
 + v(xs.xctia.fa)=0.18 v(xs.xctia.fb)=0.18 v(xs.xctia.da)=0.18 v(xs.xctia.db)=0.18 v(xs.xctia.tail)=1.9
 + v(xs.xctia.ga)=1.1 v(xs.xctia.gb)=1.1 v(xs.xctia.xa)={vdd-0.85} v(xs.xctia.ya)={vdd-0.2}
 + v(xs.xctia.yb)={vdd-0.2} v(xs.xctia.ta)={vdd-0.2} v(xs.xctia.tb)={vdd-0.2}

@@ -36,8 +36,8 @@ xbuf bin bout bout trimp trimn ib_buf bph1 bph1_b bph2 bph2_b vdd 0 buffer
 rrs vdd rst 500
 rrsb 0 rst_b 500
 rpr vdd pre 500
-rprb 0 pre_b 500
-xctia cdet cref cout ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd 0 ctia
+xctia cdet cref cout cp ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ctia
+xctia_control cp cout cref rst pre vdd 0 ctia_control
 * LPF on the CTIA output, cal, pre and clamp low
 rcal 0 cal 500
 rcalb vdd cal_b 500

@@ -20,12 +20,12 @@
 .include $ROOT/benches/ss_slice.inc
 .param vo_set=1.5
 .nodeset v(deta)=1.1 v(dfara)=1.1 v(forcea)=1.1 v(xa.sense)=1.1 v(outa)={vo_set}
-+ v(xa.xctia.xb)={vdd} v(xa.xctia.x)=0 v(xa.xctia.late)=0 v(xa.xctia.late_b)={vdd} v(xa.xctia.late_d)=0 v(xa.xctia.sint)={vdd} v(xa.xctia.sint_b)=0
++ v(xa.xctia_control.xb)={vdd} v(xa.xctia_control.x)=0 v(xa.xctia_control.late)=0 v(xa.xctia_control.late_b)={vdd} v(xa.xctia_control.late_d)=0 v(xa.xctia_control.sint)={vdd} v(xa.xctia_control.sint_b)=0
 + v(xa.xctia.fa)=0.18 v(xa.xctia.fb)=0.18 v(xa.xctia.da)=0.18 v(xa.xctia.db)=0.18 v(xa.xctia.tail)=1.9
 + v(xa.xctia.ga)=1.1 v(xa.xctia.gb)=1.1 v(xa.xctia.xa)={vdd-0.85} v(xa.xctia.ya)={vdd-0.2}
 + v(xa.xctia.yb)={vdd-0.2} v(xa.xctia.ta)={vdd-0.2} v(xa.xctia.tb)={vdd-0.2}
 .nodeset v(detb)=1.1 v(dfarb)=1.1 v(forceb)=1.1 v(xb.sense)=1.1 v(outb)={vo_set}
-+ v(xb.xctia.xb)={vdd} v(xb.xctia.x)=0 v(xb.xctia.late)=0 v(xb.xctia.late_b)={vdd} v(xb.xctia.late_d)=0 v(xb.xctia.sint)={vdd} v(xb.xctia.sint_b)=0
++ v(xb.xctia_control.xb)={vdd} v(xb.xctia_control.x)=0 v(xb.xctia_control.late)=0 v(xb.xctia_control.late_b)={vdd} v(xb.xctia_control.late_d)=0 v(xb.xctia_control.sint)={vdd} v(xb.xctia_control.sint_b)=0
 + v(xb.xctia.fa)=0.18 v(xb.xctia.fb)=0.18 v(xb.xctia.da)=0.18 v(xb.xctia.db)=0.18 v(xb.xctia.tail)=1.9
 + v(xb.xctia.ga)=1.1 v(xb.xctia.gb)=1.1 v(xb.xctia.xa)={vdd-0.85} v(xb.xctia.ya)={vdd-0.2}
 + v(xb.xctia.yb)={vdd-0.2} v(xb.xctia.ta)={vdd-0.2} v(xb.xctia.tb)={vdd-0.2}

@@ -25,8 +25,8 @@ rp2bx lo ph2_b {state == 1 ? 1e12 : 500}
 rrs lo rst 500
 rrsb hi rst_b 500
 rpr lo pre 500
-rprb hi pre_b 500
-xctia det vrefc out ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd 0 ctia
+xctia det vrefc out cp ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ctia
+xctia_control cp out vrefc rst pre vdd 0 ctia_control
 * set code 100000, half low, cal low
 rt0 0 t0 500
 rt1 0 t1 500

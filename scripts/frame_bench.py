@@ -69,8 +69,8 @@ def read_figures(text, names):
     return figures
 
 
-LEAF_CELLS = ["bias_gen", "clkgen", "level_up", "ctia", "lpf", "cds", "comparator", "buffer", "trim_dac",
-              "cal_switch"]
+LEAF_CELLS = ["bias_gen", "clkgen", "level_up", "ctia", "ctia_control", "lpf", "cds", "comparator", "buffer",
+              "trim_dac", "cal_switch"]
 
 
 def cell_includes(netlist):

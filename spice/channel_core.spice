@@ -24,7 +24,8 @@ XUPCLAMP cds_clamp clamp_h clamp_hb vddl vdd vss level_up
 XUPSTROBE strobe strobe_h strobe_hb vddl vdd vss level_up
 
 * Integrate the detector current
-XCTIA det vref integrator ib_ctia ph1 ph1_b ph2 ph2_b rst_h rst_hb pre_h pre_hb vdd vss ctia
+XCTIA det vref integrator cp ib_ctia ph1 ph1_b ph2 ph2_b rst_h rst_hb vdd vss ctia
+XCTIA_CONTROL cp integrator vref rst_h pre_h vdd vss ctia_control
 
 * Filter and double-sample the output
 * The transfer phase (ph2, clk low) spans the rising clk edge, so that

@@ -97,7 +97,7 @@ def test_listed_nets_are_internal_nets_of_the_schematic(listed):
 
 def test_each_instance_name_belongs_to_one_cell(listed):
     found = instances(set(listed))
-    assert {"xctia", "xbuf"} <= set(found)
+    assert {"xctia", "xctia_control", "xbuf"} <= set(found)
     for name, cells in found.items():
         assert len(cells) == 1, f"{name} is an instance of {sorted(cells)}"
 

@@ -75,7 +75,8 @@ idark det det_far pwl(0 0 10u {dark})
 
 * Wire the signal path
 xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
-xctia det vref integrator ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b pre pre_b vdd 0 ctia
+xctia det vref integrator cp ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ctia
+xctia_control cp integrator vref rst pre vdd 0 ctia_control
 xlpf integrator lpf_out ph1 ph1_b ph2 ph2_b cal cal_b pre pre_b clamp ib_lpf vdd 0 lpf
 xcds lpf_out out vref track track_b clamp clamp_b ph2 ph2_b vdd 0 cds
 xcmp out vref strobe cmp ib_cmp cal cal_b vdd vddl 0 comparator
