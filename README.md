@@ -23,7 +23,8 @@ Each block is one file in `spice/`, and its design notes are on a page of its ow
 
 | block | netlist | page |
 |---|---|---|
-| CTIA, the chopper OTA with Cint, reset and precharge | `spice/ctia.spice` | [doc/blocks/ctia.rst](doc/blocks/ctia.rst) |
+| CTIA core, the chopper OTA with Cint and reset, drawn | `spice/ctia.spice` | [doc/blocks/ctia.rst](doc/blocks/ctia.rst) |
+| CTIA control, the integrating switch and precharge | `spice/ctia_control.spice` | [doc/blocks/ctia.rst](doc/blocks/ctia.rst) |
 | buffer, the chopped two-stage Miller follower | `spice/buffer.spice` | [doc/blocks/buffer.rst](doc/blocks/buffer.rst) |
 | calibration switches S_far, S_cal and R_cal | `spice/cal_switch.spice` | [doc/blocks/cal_switch.rst](doc/blocks/cal_switch.rst) |
 | trim DAC, 6 bits and a half-unit cell | `spice/trim_dac.spice` | [doc/blocks/trim_dac.rst](doc/blocks/trim_dac.rst) |
