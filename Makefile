@@ -1,11 +1,12 @@
 # Zero-bias readout channel
 CONFIG := signoff/channel.toml
+CTIA_CONFIG := signoff/ctia.toml
 CORNER ?= typical
 PYTHON ?= python3
 SIGNOFF_SIM = signoff sim $(CONFIG)
 
 .PHONY: main setup gmid cosim test logic-test ci startup frame noise psrr power ctia_loop buffer_loop \
-        dac_loop bias_start ripple-phases block crossings reviews ramp-stops clkgen-ripple clean
+        dac_loop bias_start ctia_ramp ripple-phases block crossings reviews ramp-stops clkgen-ripple clean
 BLOCKS = signoff sim benches/blocks.toml
 CROSSING_CORNERS = slow_hot fast_low_cold fast_low_hot ss_crossed ff_crossed
 JOBS ?= 8
@@ -35,6 +36,10 @@ logic-test:
 # Run one bench at one corner
 startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start: cosim
 	$(SIGNOFF_SIM) $@ --corner $(CORNER)
+
+# Run the CTIA alone at one corner
+ctia_ramp:
+	signoff sim $(CTIA_CONFIG) $@ --corner $(CORNER)
 
 # Run one block bench of benches/blocks.toml at one corner
 block:

@@ -128,7 +128,7 @@ Run the tests:
     make test
 
 `make test` installs the Python packages of `requirements.txt`, builds the logic library for ngspice from
-`rtl/` and runs pytest. `.ci/run` runs the same tests and then `signoff run signoff/channel.toml`.
+`rtl/` and runs pytest. `.ci/run` runs the same tests and then `signoff run` on `signoff/channel.toml` and `signoff/ctia.toml`.
 
 ## Files
 
@@ -136,7 +136,7 @@ Run the tests:
 |---|---|
 | `spice/` | one leaf block a file, `channel_core.spice` wiring the analog blocks and `channel.spice` adding the logic |
 | `rtl/` | the control logic in SystemVerilog and its d_cosim wrapper |
-| `benches/` | the ngspice benches that `signoff/channel.toml` names, and the block benches, crossing corners and review runs of `benches/blocks.toml` |
+| `benches/` | the ngspice benches that `signoff/channel.toml` and `signoff/ctia.toml` name, and the block benches, crossing corners and review runs of `benches/blocks.toml` |
 | `scripts/` | the measurement scripts behind the frame, noise and logic figures |
 | `gmid/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and their generator (`make gmid`) |
 | `tests/` | pytest tests of the scripts, and the Icarus tests of the logic |
@@ -149,6 +149,7 @@ Run the tests:
 | `make main` | setup, the logic library and the startup bench at `CORNER` (default typical) |
 | `make test` | setup, the logic library and pytest |
 | `make startup`, `frame`, `noise`, `psrr`, `power`, `ctia_loop`, `buffer_loop`, `dac_loop`, `bias_start` | one bench at `CORNER` |
+| `make ctia_ramp` | the CTIA alone against a reference capacitor (`signoff/ctia.toml`) at `CORNER` |
 | `make block BENCH=name` | one block bench of `benches/blocks.toml` at `CORNER` |
 | `make ripple-phases` | the startup bench with the supply ripple at 0, 90, 180 and 270 degrees |
 | `make crossings` | each block's shortest bench at the crossing corners of `benches/blocks.toml`, and startup with an unlocked ripple |
