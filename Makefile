@@ -6,13 +6,13 @@ PYTHON ?= python3
 SIGNOFF_SIM = signoff sim $(CONFIG)
 
 .PHONY: main setup gmid cosim test logic-test ci startup frame noise psrr power ctia_loop buffer_loop \
-        dac_loop bias_start ctia_ramp ripple-phases block crossings reviews ramp-stops clkgen-ripple clean
+        dac_loop bias_start ctia_ramp layout layout-picture ripple-phases block crossings reviews ramp-stops clkgen-ripple clean
 BLOCKS = signoff sim benches/blocks.toml
 CROSSING_CORNERS = slow_hot fast_low_cold fast_low_hot ss_crossed ff_crossed
 JOBS ?= 8
 
 # Run the main job: calibration from power-up at one corner
-main: setup cosim startup
+main: setup cosim layout startup
 
 # Install the Python packages the scripts import
 setup:
@@ -34,11 +34,19 @@ logic-test:
 	$(MAKE) -C rtl test
 
 # Run one bench at one corner
-startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start: cosim
+startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start: cosim layout
 	$(SIGNOFF_SIM) $@ --corner $(CORNER)
 
+# Draw the CTIA core
+layout:
+	$(PYTHON) layout/ctia.py
+
+# Draw the README's picture of the core
+layout-picture: layout
+	$(PYTHON) layout/picture.py
+
 # Run the CTIA alone at one corner
-ctia_ramp:
+ctia_ramp: layout
 	signoff sim $(CTIA_CONFIG) $@ --corner $(CORNER)
 
 # Run one block bench of benches/blocks.toml at one corner

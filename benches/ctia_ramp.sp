@@ -4,10 +4,12 @@ CTIA ramp against a reference capacitor
 * 5 us average in ph1 of the second period after the release to the same
 * window 32 periods later, so the chopper state and the locked ripple cancel.
 * The same deck charges a 14 pF cap_cmim reference over the same 800 us, and
-* gain_error_pct compares the ramp with I * T / Cref.
+* gain_error_pct compares the ramp with Q / Cref, where Q is the charge
+* that the detector delivers to det over the ramp, read by a 0 V ammeter.
 * The detector's 16.7 kohm sits across the CTIA's virtual-ground error, which
-* the buffer cancels in the channel. det_offset_uv prints its average over the
-* ramp, and each 1.67 uV of it moves the integrated current by 1 %.
+* the buffer cancels in the channel. Here each 1.67 uV of it moves the
+* current by 1 %, so the bench compares the ramp with the charge delivered,
+* not with 10 nA. det_offset_uv and detector_na print both.
 * The measures in .control take the same times as numbers: release 37.5 us,
 * ramp windows from 63.5 and 863.5 us, 10 nA over 800 us.
 .param release=37.5u start=63.5u finish=863.5u
@@ -54,10 +56,12 @@ rpreb preb_src pre_b 500
 * The buffer holds det_far at det in the channel. Here det_far returns to
 * vref through 10 ohm, so the detector's own 16.7 kohm takes 0.06 % of the
 * photocurrent. It also carries the CTIA's residual offset as a current.
-rdet det_far det 16.7k
-cdet det_far det 6.1p
-iphoto det det_far 10n
+rdet det_far det_side 16.7k
+cdet det_far det_side 6.1p
+iphoto det_side det_far 10n
 rfar det_far vref 10
+* Read the detector's current into det
+vsense det_side det 0
 
 * Integrate
 xctia det vref out cp ib ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ctia
@@ -86,7 +90,7 @@ xcapref cap_top 0 cap_cmim w=96.6u l=96.6u
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(det) v(det_far) i(vcapref)
+save v(out) v(det) v(det_far) i(vcapref) i(vsense)
 tran 20n 869u 0 100n
 rusage totcputime
 
@@ -95,19 +99,22 @@ let ramp_start = 1e99
 let ramp_end = 1e99
 let cap_current = 1e99
 let det_offset = 1e99
+let detector_current = 1e99
 meas tran ramp_start avg v(out) from=63.5u to=68.5u
 meas tran ramp_end avg v(out) from=863.5u to=868.5u
 meas tran cap_current avg i(vcapref) from=64u to=863u
+meas tran detector_current avg i(vsense) from=66u to=866u
 let across_detector = v(det) - v(det_far)
 meas tran det_offset avg across_detector from=63.5u to=863.5u
-let missing = (ramp_start ge 1e98) + (ramp_end ge 1e98) + (cap_current ge 1e98) + (det_offset ge 1e98)
+let missing = (ramp_start ge 1e98) + (ramp_end ge 1e98) + (cap_current ge 1e98) + (det_offset ge 1e98) + (detector_current ge 1e98)
 echo "measures_missing = $&missing"
 
 * Compare the ramp with I * T / Cref
 if missing eq 0
   let cref = abs(cap_current) * 800u / 1.6
   let ramp = ramp_end - ramp_start
-  let ideal = 10n * 800u / cref
+  let ideal = abs(detector_current) * 800u / cref
+  let detector_na = abs(detector_current) * 1e9
   let gain_error = abs(ramp / ideal - 1) * 100
   let ramp_mv = ramp * 1e3
   let cref_pf = cref * 1e12
@@ -115,6 +122,7 @@ if missing eq 0
   echo "ramp_mv = $&ramp_mv"
   echo "cref_pf = $&cref_pf"
   echo "det_offset_uv = $&det_offset_uv"
+  echo "detector_na = $&detector_na"
   echo "gain_error_pct = $&gain_error"
 else
   echo "ctia_ramp: a measure failed, no gain error"

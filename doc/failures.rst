@@ -357,3 +357,25 @@ the fix that stands in the sources now.
        shifters, whose flips lead to the impact-ionization NaN of the
        start-up stops.
      - chgtol 1e-16, as every transient deck whose phases come from clkgen.
+   * - ctia layout
+     - KLayout's DRC found Act.b between the taps of two PMOS rows on vdd,
+       and then NBL.b between one row's tap and the next row's well.
+     - Each row drew a tap at both of its sides, 0.2 um apart from the next
+       row's. The kit derives nBuLay from every NWell shrunk by 1 um, and the
+       wells of rows of other widths left a notch of 1.06 um in it beside the
+       last tap.
+     - A row on the same bulk as the row below shares that row's top tap, and
+       every row's well and taps run to the right edge of the widest row.
+   * - ctia layout
+     - DRC found M4.d at the Cint taps.
+     - A single-cut via stack from Metal3 to Metal5 leaves a Metal4 pad of
+       0.058 um2 against 0.144 um2.
+     - The Cint taps use two by two cuts.
+   * - ctia_ramp bench
+     - At slow_cold and fast_hot the CTIA alone read gain errors of 15 and
+       45 %.
+     - The detector's 16.7 kohm sits across the CTIA's virtual-ground error,
+       25 and 75 uV there without the buffer and trim of the channel, which
+       adds 1.5 and 4.5 nA to the 10 nA.
+     - The bench compares the ramp with the charge that the detector
+       delivers to det, read by a 0 V ammeter, not with 10 nA.
