@@ -88,7 +88,9 @@ cwfar det_far 0 30f
 cwsense sense 0 20f
 
 * reltol 1e-4 holds systematic_uv within 1 uV of a run at 1e-5 with vntol 10 nV.
-.option method=gear reltol=1e-4
+* Set chgtol=1e-16, as every transient deck whose phases come from clkgen. Without it
+* this deck stops at 1.25 us of the supply ramp with a step too small at clkgen's ra.
+.option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(force) v(det) v(det_far) v(clk) v(integrator) i(vbuf)

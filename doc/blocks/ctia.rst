@@ -8,7 +8,7 @@ switch. ``ctia_control`` in ``spice/ctia_control.spice`` stays schematic. It hol
 the integrating switch s_int between Cint's bottom plate ``cp`` and ``out``, its
 timing logic, the precharge switch and the divider that sets vpre. The level above
 wires ``cp``, ``out``, ``vref`` and ``rst`` of both cells together. The drawn cell
-carries no wire load estimates, since its extraction will give its wiring.
+carries no wire load estimates, since its extraction gives its wiring.
 
 The OTA is a PMOS-input folded cascode with choppers at three points: at the input
 gates, at the folding nodes (the pair and sink drains to the NMOS cascode sources)
@@ -100,3 +100,49 @@ switch's charge is about 1 fC, 0.5 uV of bias after calibration.
 The benches read the internal nets listed under ``[ctia]`` and ``[ctia_control]``
 in ``spice/probed_nets.toml``. The layout labels those of ``ctia``, so a renamed net
 must be renamed there too.
+
+Layout
+------
+
+``layout/ctia.py`` draws ``ctia`` from the kit's PCells, one single-finger unit at a
+time, and places and wires them with gdstk. The rows are, from the bottom, the NMOS
+sinks with their bias copies, the NMOS cascodes with the ncasc diode, the NMOS
+switches, the PMOS switches, the input pair in its own well on ``tail``, the mirrors
+of ``ib`` with the tail source, the PMOS current sources and the PMOS cascodes with
+the pcasc diode. Each matched pair stands in an ABBAABBA pattern with a shorted dummy
+at each end. Every row's gate tracks run below it on Metal2, its source and drain
+tracks across it, and each net that leaves a row drops to its own Metal3 column
+between the rows and Cint. The reset switches stand at the left of the switch rows,
+next to that channel and Cint. The ports are labelled on the columns and the nets
+that benches read on their tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - fingers
+     - pattern
+   * - NMOS sinks, gate nbias
+     - 18 of 18/3 um
+     - dummy, xmb3, xmb7, ABBAABBAABBA, xmb7, xmb3, dummy
+   * - NMOS cascodes, gate ncasc
+     - 20 of 10/2 um and xmb6
+     - dummy, xmb5 three times, ABBAABBAABBA, xmb5 three times, dummy
+   * - NMOS switches
+     - 9
+     - reset switch, input chopper, folding chopper
+   * - PMOS switches
+     - 9
+     - reset switch, input chopper, cascode-source chopper
+   * - input pair, well on tail
+     - 10 of 10/1 um
+     - dummy, ABBAABBA, dummy
+   * - mirrors of ib
+     - 16 of 12/2 um
+     - dummy, xmb1, xmb2, xmb4, tail eight times, xmb4, xmb2, xmb1, dummy
+   * - PMOS current sources, gate xa
+     - 10 of 15/2 um
+     - dummy, ABBAABBA, dummy
+   * - PMOS cascodes, gate pcasc
+     - 14 of 10/1 um and xmb8
+     - dummy, xmb9 twice, ABBAABBA, xmb9 twice, dummy

@@ -36,12 +36,38 @@ Each block is one file in `spice/`, and its design notes are on a page of its ow
 | bias generator | `spice/bias_gen.spice` | [doc/blocks/bias_gen.rst](doc/blocks/bias_gen.rst) |
 | analog core and channel with its logic | `spice/channel_core.spice`, `spice/channel.spice` | [doc/blocks/channel.rst](doc/blocks/channel.rst) |
 
+## Drawn core
+
+The CTIA core `ctia` is drawn by one short script, `layout/ctia.py`, from the kit's PCells, and `make layout`
+writes `build/gds/ctia.gds`. Its fingers stand in eight rows of single-finger units. The input pair, the NMOS
+sinks, the PMOS current sources and both cascode pairs are common-centroid rows (ABBAABBA and the like) with a
+dummy at each end. Source, drain and gate tracks run on Metal2 across each row, and every net that leaves a row
+drops to its own Metal3 column in the channel between the rows and Cint. Cint is two 7 pF cap_cmim units beside
+that channel. The script counts these units in `spice/ctia.spice`, so the schematic and the layout share one count.
+
+![CTIA core layout](doc/ctia_layout.png)
+
+`signoff run signoff/ctia.toml` on commit 4d1ad2e (run outside CI) gave these figures, all from the extracted
+layout.
+
+| check or row | limit | result |
+|---|---|---|
+| KLayout DRC, the kit's deck | no error | no error (density and antenna rules not run) |
+| LVS, Magic and netgen | match | 52 devices and 30 nets match |
+| area | | 27,733 µm², 171 × 160 µm |
+| wiring capacitance (Magic, capacitance only) | | 997 fF |
+| ctia_integrates, the CTIA alone against a 14 pF cap_cmim | ≤ 1 % | 0.611 % typical, 0.604 % slow_cold, 0.515 % fast_hot |
+
+Every channel bench of `signoff/channel.toml` now simulates the extracted core. On that netlist at typical
+(`signoff sim`, outside CI) the CTIA loop's phase margin is 76.3° (76.6° on the schematic), the buffer's supply
+rejection 36.97 dB and the noise 15.97 pA, both as on the schematic. The whole CI has not yet run with the
+extracted core, so the table below still holds the schematic's figures.
+
 ## Results
 
 Every figure below comes from the schematic of every block, simulated in ngspice 45 with the kit's models, and
 names the run that made it. Corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, small MIM) and
-fast_hot (ff, 3.6 V, 85 °C, large MIM). No block is drawn yet, so no figure comes from an extracted layout, and
-none comes from a model.
+fast_hot (ff, 3.6 V, 85 °C, large MIM). None comes from a model.
 
 | row | limit | typical | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
@@ -115,7 +141,8 @@ ripple's polarity, stand with their results in `doc/design_review.rst` (rows S1 
 ## Fresh machine
 
 You need the tools that this machine kind carries: ngspice 45 with its `vlnggen` script, Verilator, Icarus
-Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`. The last line of
+Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic, Netgen, Python 3 and the
+sign-off command `signoff`. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list `signoff/pending`.
 
@@ -128,7 +155,8 @@ Run the tests:
     make test
 
 `make test` installs the Python packages of `requirements.txt`, builds the logic library for ngspice from
-`rtl/` and runs pytest. `.ci/run` runs the same tests and then `signoff run` on `signoff/channel.toml` and `signoff/ctia.toml`.
+`rtl/` and runs pytest. `.ci/run` runs the same tests, draws the CTIA core with `make layout`, and then runs
+`signoff run` on `signoff/channel.toml` and `signoff/ctia.toml`.
 
 ## Files
 
@@ -138,6 +166,7 @@ Run the tests:
 | `rtl/` | the control logic in SystemVerilog and its d_cosim wrapper |
 | `benches/` | the ngspice benches that `signoff/channel.toml` and `signoff/ctia.toml` name, and the block benches, crossing corners and review runs of `benches/blocks.toml` |
 | `scripts/` | the measurement scripts behind the frame, noise and logic figures |
+| `layout/` | the layout script of the CTIA core and the script of its picture |
 | `gmid/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and their generator (`make gmid`) |
 | `tests/` | pytest tests of the scripts, and the Icarus tests of the logic |
 | `doc/` | the design review, the design failures, the datasheet and a page for each block (`doc/blocks/`) |
@@ -149,6 +178,8 @@ Run the tests:
 | `make main` | setup, the logic library and the startup bench at `CORNER` (default typical) |
 | `make test` | setup, the logic library and pytest |
 | `make startup`, `frame`, `noise`, `psrr`, `power`, `ctia_loop`, `buffer_loop`, `dac_loop`, `bias_start` | one bench at `CORNER` |
+| `make layout` | the CTIA core's GDS, `build/gds/ctia.gds` |
+| `make layout-picture` | the layout picture `doc/ctia_layout.png` |
 | `make ctia_ramp` | the CTIA alone against a reference capacitor (`signoff/ctia.toml`) at `CORNER` |
 | `make block BENCH=name` | one block bench of `benches/blocks.toml` at `CORNER` |
 | `make ripple-phases` | the startup bench with the supply ripple at 0, 90, 180 and 270 degrees |
