@@ -47,8 +47,9 @@ that channel. The script counts these units in `spice/ctia.spice`, so the schema
 
 ![CTIA core layout](doc/ctia_layout.png)
 
-`signoff run signoff/ctia.toml` on commit 4d1ad2e (run outside CI) gave these figures, all from the extracted
-layout.
+`signoff run signoff/ctia.toml` on commit 46c1e3f (run outside CI) gave these figures, all from the extracted
+layout. Both planted faults of the layout are caught there, the broken centroid by lvs and the half Cint by
+ctia_integrates.
 
 | check or row | limit | result |
 |---|---|---|
@@ -59,9 +60,11 @@ layout.
 | ctia_integrates, the CTIA alone against a 14 pF cap_cmim | ≤ 1 % | 0.611 % typical, 0.604 % slow_cold, 0.515 % fast_hot |
 
 Every channel bench of `signoff/channel.toml` now simulates the extracted core. On that netlist at typical
-(`signoff sim`, outside CI) the CTIA loop's phase margin is 76.3° (76.6° on the schematic), the buffer's supply
-rejection 36.97 dB and the noise 15.97 pA, both as on the schematic. The whole CI has not yet run with the
-extracted core, so the table below still holds the schematic's figures.
+(`signoff sim` on commit 3473697, outside CI) the CTIA loop's phase margin is 76.3° (76.6° on the schematic),
+the buffer's supply rejection 36.97 dB and the noise 15.97 pA, both as on the schematic. The frame bench reads
+INL 0.043 % (0.039 % on the schematic after the split) and a gain error of 0.26 % (0.011 %). The extraction puts
+27 fF from det to cp and out beside Cint, 0.19 % of it. The whole CI has not yet run with the extracted core, so
+the table below still holds the schematic's figures.
 
 ## Results
 
