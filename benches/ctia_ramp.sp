@@ -6,10 +6,8 @@ CTIA ramp against a reference capacitor
 * The same deck charges a 14 pF cap_cmim reference over the same 800 us, and
 * gain_error_pct compares the ramp with Q / Cref, where Q is the charge
 * that the detector delivers to det over the ramp, read by a 0 V ammeter.
-* The detector's 16.7 kohm sits across the CTIA's virtual-ground error, which
-* the buffer cancels in the channel. Here each 1.67 uV of it moves the
-* current by 1 %, so the bench compares the ramp with the charge delivered,
-* not with 10 nA. det_offset_uv and detector_na print both.
+* det_offset_uv and detector_na print the CTIA's offset at det and the
+* current that reaches it.
 * The measures in .control take the same times as numbers: release 37.5 us,
 * ramp windows from 63.5 and 863.5 us, 10 nA over 800 us.
 .param release=37.5u start=63.5u finish=863.5u
@@ -52,15 +50,17 @@ rrstb rstb_src rst_b 500
 rpre pre_src pre 500
 rpreb preb_src pre_b 500
 
-* Model the detector
-* The buffer holds det_far at det in the channel. Here det_far returns to
-* vref through 10 ohm, so the detector's own 16.7 kohm takes 0.06 % of the
-* photocurrent. It also carries the CTIA's residual offset as a current.
-rdet det_far det_side 16.7k
+* Feed the photocurrent
+* The CTIA alone holds det only to its own offset, 25 to 75 uV at the extreme
+* corners, which the buffer and the trim cancel in the channel. Across the
+* detector's 16.7 kohm that offset would add up to 4.5 nA, so here the 10 nA
+* comes through the detector's 6.1 pF and a 1 Gohm source resistance, which
+* turns 75 uV into 0.075 pA.
+rsource det_far det_side 1g
 cdet det_far det_side 6.1p
 iphoto det_side det_far 10n
 rfar det_far vref 10
-* Read the detector's current into det
+* Read the current into det
 vsense det_side det 0
 
 * Integrate

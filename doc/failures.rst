@@ -377,5 +377,7 @@ the fix that stands in the sources now.
      - The detector's 16.7 kohm sits across the CTIA's virtual-ground error,
        25 and 75 uV there without the buffer and trim of the channel, which
        adds 1.5 and 4.5 nA to the 10 nA.
-     - The bench compares the ramp with the charge that the detector
-       delivers to det, read by a 0 V ammeter, not with 10 nA.
+     - The photocurrent comes through the detector's capacitance and a
+       1 Gohm source resistance, not the detector's shunt, and the bench
+       compares the ramp with the charge that reaches det, read by a 0 V
+       ammeter.
