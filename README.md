@@ -47,7 +47,7 @@ that channel. The script counts these units in `spice/ctia.spice`, so the schema
 
 ![CTIA core layout](doc/ctia_layout.png)
 
-`signoff run signoff/ctia.toml` on commit 46c1e3f (run outside CI) gave these figures, all from the extracted
+`signoff run signoff/ctia.toml` on commit 7630462 (run outside CI, SIGNOFF PASS) gave these figures, all from the extracted
 layout. Both planted faults of the layout are caught there, the broken centroid by lvs and the half Cint by
 ctia_integrates.
 
@@ -57,7 +57,7 @@ ctia_integrates.
 | LVS, Magic and netgen | match | 52 devices and 30 nets match |
 | area | | 27,733 µm², 171 × 160 µm |
 | wiring capacitance (Magic, capacitance only) | | 997 fF |
-| ctia_integrates, the CTIA alone against a 14 pF cap_cmim | ≤ 1 % | 0.611 % typical, 0.604 % slow_cold, 0.515 % fast_hot |
+| ctia_integrates, the CTIA alone against a 14 pF cap_cmim | ≤ 1 % | 0.665 % typical, 0.431 % slow_cold, 0.698 % fast_hot, with 10.00 to 10.03 nA reaching det |
 
 Every channel bench of `signoff/channel.toml` now simulates the extracted core. On that netlist at typical
 (`signoff sim` on commit 3473697, outside CI) the CTIA loop's phase margin is 76.3° (76.6° on the schematic),
@@ -201,6 +201,9 @@ logic benches took less than 5 s a run. The whole run took 27,033 CPU-seconds (`
 system), 64 minutes on 8 cores. That misses the budget of 12,000 CPU-seconds, and on 2 cores it would take
 about 3.8 hours against the 120 minutes that a CI run may take. The longest startup run took 1,142 CPU-seconds
 against its time-out of 90 minutes.
+
+The table predates the drawn core. It holds neither the ctia_ramp bench, which took 53 to 62 CPU-seconds a
+corner on the schematic outside CI, nor the layout faults, nor the cost of the extracted core in the channel benches.
 
 | bench | runs | typical | slow_cold | fast_hot | total |
 |---|---|---|---|---|---|
