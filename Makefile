@@ -12,7 +12,7 @@ CROSSING_CORNERS = slow_hot fast_low_cold fast_low_hot ss_crossed ff_crossed
 JOBS ?= 8
 
 # Run the main job: calibration from power-up at one corner
-main: setup cosim layout startup
+main: setup cosim startup
 
 # Install the Python packages the scripts import
 setup:
@@ -34,7 +34,7 @@ logic-test:
 	$(MAKE) -C rtl test
 
 # Run one bench at one corner
-startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start: cosim layout
+startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start: cosim
 	$(SIGNOFF_SIM) $@ --corner $(CORNER)
 
 # Draw the CTIA core

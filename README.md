@@ -59,8 +59,14 @@ ctia_integrates.
 | wiring capacitance (Magic, capacitance only) | | 997 fF |
 | ctia_integrates, the CTIA alone against a 14 pF cap_cmim | ≤ 1 % | 0.665 % typical, 0.431 % slow_cold, 0.698 % fast_hot, with 10.00 to 10.03 nA reaching det |
 
-Every channel bench of `signoff/channel.toml` now simulates the extracted core. On that netlist at typical
-(`signoff sim` on commit 3473697, outside CI) the CTIA loop's phase margin is 76.3° (76.6° on the schematic),
+The channel benches of `signoff/channel.toml` still simulate the schematic core in CI. With the core's `layout`
+key set, a startup run at typical without mismatch (`signoff sim` on commit 6d19465, outside CI) took 1,577
+CPU-seconds (bias 3.8 µV, cal_done 322.41 µs),
+where the six typical runs on the schematic in the CI run of b4a0e36 took 1,057 on average, and the run at
+slow_cold had not ended after 1,660. Half again on the startup and frame runs would add about 12,600
+CPU-seconds to the 27,033 of that CI run, which already misses its budget, so the key waits for a cheaper
+extracted netlist and stands in `signoff/pending`. With the key set, at typical (`signoff sim` on commit 3473697,
+outside CI) the CTIA loop's phase margin is 76.3° (76.6° on the schematic),
 the buffer's supply rejection 36.97 dB and the noise 15.97 pA, both as on the schematic. The frame bench reads
 INL 0.043 % (0.039 % on the schematic after the split) and a gain error of 0.26 % (0.011 %). The extraction puts
 27 fF from det to cp and out beside Cint, 0.19 % of it. The whole CI has not yet run with the extracted core, so
