@@ -62,8 +62,8 @@ ctia_integrates.
 The channel benches of `signoff/channel.toml` still simulate the schematic core in CI. With the core's `layout`
 key set, a startup run at typical without mismatch (`signoff sim` on commit 6d19465, outside CI) took 1,577
 CPU-seconds (bias 3.8 µV, cal_done 322.41 µs),
-where the six typical runs on the schematic in the CI run of b4a0e36 took 1,057 on average, and the run at
-slow_cold had not ended after 1,660. Half again on the startup and frame runs would add about 12,600
+where the six typical runs on the schematic in the CI run of b4a0e36 took 1,057 on average. At slow_cold it
+took 1,684 (bias 11.3 µV) against 1,115. Half again on the startup and frame runs would add about 12,600
 CPU-seconds to the 27,033 of that CI run, which already misses its budget, so the key waits for a cheaper
 extracted netlist and stands in `signoff/pending`. With the key set, at typical (`signoff sim` on commit 3473697,
 outside CI) the CTIA loop's phase margin is 76.3° (76.6° on the schematic),
