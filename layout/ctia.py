@@ -15,6 +15,7 @@ import re
 import shutil
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 import gdstk
@@ -46,18 +47,14 @@ GRID = 0.005
 # Between rows of another kind or bulk: NWell 1.8 um and nBuLay 3.2 um apart
 WELL_GAP = 4.0
 
-# Ports in the schematic's order
-PORTS = ["det", "vref", "out", "cp", "ib", "ph1", "ph1_b", "ph2", "ph2_b", "rst", "rst_b",
-         "vdd", "vss"]
-
 # Column order, left to right
 # det and cp stand next to Cint, so their taps to the capacitor cross no other column.
 COLUMNS = ["det", "cp", "out", "vref", "ga", "gb", "da", "db", "fa", "fb", "xa", "ya", "yb",
            "ta", "tb", "tail", "nbias", "ncasc", "pcasc", "ib", "ph1", "ph1_b", "ph2", "ph2_b",
            "rst", "rst_b", "vss", "vdd"]
 
-# Internal nets labelled for the benches (spice/probed_nets.toml)
-PROBED = ["ga", "gb", "tail", "da", "db", "fa", "fb", "xa", "ya", "yb", "ta", "tb", "nbias"]
+# Label the internal nets that the benches read
+PROBED = tomllib.loads((ROOT / "spice/probed_nets.toml").read_text())["ctia"]["nets"]
 
 
 def snap(value):
@@ -138,6 +135,14 @@ def cint_units(schematic):
         raise SystemExit(f"layout: no uniform Cint units in {schematic}")
     w, l = (float(value) for value in units[0])
     return len(units), w, l
+
+
+def ports(schematic):
+    """The ports of the cell ctia in the schematic."""
+    found = re.search(r"^\.subckt\s+ctia\s+(.+)$", schematic.read_text(), flags=re.MULTILINE)
+    if not found:
+        raise SystemExit(f"layout: no subcircuit ctia in {schematic}")
+    return found.group(1).split()
 
 
 class Kit:
@@ -286,7 +291,7 @@ def draw_row(drawing, channel, row, y0, x0, x_well, bottom_tap):
         x_gate = x + 0.34 + l / 2
         # Extend the poly below the finger and contact it
         drawing.box(GATPOLY, x + 0.34, y_active - 0.70, x + 0.34 + l, y_active - 0.18)
-        drawing.box((CONT[0], CONT[1]), x_gate - 0.08, y_active - 0.52, x_gate + 0.08,
+        drawing.box(CONT, x_gate - 0.08, y_active - 0.52, x_gate + 0.08,
                     y_active - 0.36)
         if f.get("dummy"):
             # Tie gate, source and drain together
@@ -328,7 +333,7 @@ def draw_row(drawing, channel, row, y0, x0, x_well, bottom_tap):
     if bottom_tap:
         draw_tap(drawing, channel, kind, bulk, x0, x_well, y_tap_bottom)
     draw_tap(drawing, channel, kind, bulk, x0, x_well, y_tap_top)
-    return y_tap_top + 0.8, x_end
+    return y_tap_top + 0.8
 
 
 def draw_cint(drawing, channel, units, w, l, x_right):
@@ -351,15 +356,15 @@ def draw_cint(drawing, channel, units, w, l, x_right):
         y += l + 3.0
 
 
-def draw_columns(drawing, channel, y_top):
+def draw_columns(drawing, channel, y_top, port_nets):
     """Draw each column over its taps and label the ports at the top."""
     for net, x in channel.x.items():
         ys = channel.taps[net]
         if not ys:
             raise SystemExit(f"layout: column {net} has no tap")
-        y_high = y_top if net in PORTS else max(ys)
+        y_high = y_top if net in port_nets else max(ys)
         drawing.box(METAL3, x - 0.15, min(ys) - 0.1, x + 0.15, y_high + 0.1)
-        if net in PORTS:
+        if net in port_nets:
             drawing.label(METAL3, net, x, y_high - 0.2, port=True)
         elif net in PROBED:
             drawing.label(METAL3, net, x, max(ys), port=False)
@@ -386,9 +391,9 @@ def main():
             y += WELL_GAP
         previous = (row[0], row[1])
         print(f"layout: row of {len(row[2])} {row[0]} fingers at y = {y:.2f} um")
-        y, _ = draw_row(drawing, channel, row, y, x_rows, x_end, bottom_tap=not shared)
+        y = draw_row(drawing, channel, row, y, x_rows, x_end, bottom_tap=not shared)
     draw_cint(drawing, channel, units, w_cint, l_cint, channel.left_edge() - 2.5)
-    draw_columns(drawing, channel, y)
+    draw_columns(drawing, channel, y, ports(Path(args.schematic)))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.write(out)
