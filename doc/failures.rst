@@ -381,3 +381,17 @@ the fix that stands in the sources now.
        1 Gohm source resistance, not the detector's shunt, and the bench
        compares the ramp with the charge that reaches det, read by a 0 V
        ammeter.
+   * - ctia layout faults
+     - The half-Cint fault's build failed with a missing file under /tmp while
+       the broken-centroid fault built beside it.
+     - The kit's PCell library writes its preprocessed modules to fixed names
+       in the temporary folder, so two builds at once delete each other's.
+     - The layout script gives the library a temporary folder of its own.
+   * - buffer block bench
+     - After the CTIA split the buffer bench stopped at 1.25 us of its supply
+       ramp with a step too small at clkgen's node ra.
+     - Not traced further. The deck takes its phases from clkgen, whose
+       regenerative flips set off the impact-ionization NaN of the start-up
+       stops, and it lacked the cure of the other such decks.
+     - chgtol 1e-16, as every transient deck whose phases come from clkgen.
+       Its bias moved from 15.332 to 15.325 uV.

@@ -68,7 +68,7 @@ CPU-seconds to the 27,033 of that CI run, which already misses its budget, so th
 extracted netlist and stands in `signoff/pending`. With the key set, at typical (`signoff sim` on commit 3473697,
 outside CI) the CTIA loop's phase margin is 76.3° (76.6° on the schematic),
 the buffer's supply rejection 36.97 dB and the noise 15.97 pA, both as on the schematic. The frame bench reads
-INL 0.043 % (0.039 % on the schematic after the split) and a gain error of 0.26 % (0.011 %). The extraction puts
+INL 0.043 % (0.039 % on the schematic after the split, commit 9affb67) and a gain error of 0.26 % (0.011 %). The extraction puts
 27 fF from det to cp and out beside Cint, 0.19 % of it. The whole CI has not yet run with the extracted core, so
 the table below still holds the schematic's figures.
 
