@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF_SIM = signoff sim $(CONFIG)
 
 .PHONY: main setup gmid cosim test logic-test ci startup frame noise psrr power ctia_loop buffer_loop \
-        dac_loop bias_start ctia_ramp layout layout-picture ripple-phases block crossings reviews ramp-stops clkgen-ripple clean
+        dac_loop bias_start ctia_ramp layout pex layout-picture ripple-phases block crossings reviews ramp-stops clkgen-ripple clean
 BLOCKS = signoff sim benches/blocks.toml
 CROSSING_CORNERS = slow_hot fast_low_cold fast_low_hot ss_crossed ff_crossed
 JOBS ?= 8
@@ -34,12 +34,17 @@ logic-test:
 	$(MAKE) -C rtl test
 
 # Run one bench at one corner
-startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start: cosim
+startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start: cosim pex
 	$(SIGNOFF_SIM) $@ --corner $(CORNER)
 
 # Draw the CTIA core
 layout:
 	$(PYTHON) layout/ctia.py
+
+# Extract the drawn core and merge its parallel fingers for the channel benches
+pex: layout
+	signoff extract $(CTIA_CONFIG) ctia
+	$(PYTHON) layout/merge_fingers.py build/extracted/ctia.spice build/pex/ctia.spice
 
 # Draw the README's picture of the core
 layout-picture: layout
@@ -54,7 +59,7 @@ block:
 	$(BLOCKS) $(BENCH) --corner $(CORNER) --out build/signoff/block/$(BENCH)_$(CORNER)
 
 # Run each block's shortest bench at the crossings, outside CI
-crossings: cosim
+crossings: cosim pex
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in clkgen buffer trim_dac cds; do \
 	    $(BLOCKS) $$bench --corner $$corner --out build/signoff/crossings/$$bench/$$corner || exit 1; \
@@ -89,7 +94,7 @@ clkgen-ripple:
 	done
 
 # Run start-up with the ripple at four phases against clk
-ripple-phases: cosim
+ripple-phases: cosim pex
 	$(SIGNOFF_SIM) startup --corner $(CORNER) --samples 0 --at ripple_phase=0,90,180,270 --out build/signoff/ripple
 
 # Count the supply-ramp runs that stop, 8 seeds at slow_cold and typical, with and without the logic

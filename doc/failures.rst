@@ -395,3 +395,17 @@ the fix that stands in the sources now.
        stops, and it lacked the cure of the other such decks.
      - chgtol 1e-16, as every transient deck whose phases come from clkgen.
        Its bias moved from 15.332 to 15.325 uV.
+   * - extracted ctia in the channel
+     - With Magic's netlist of the drawn core, a startup run at typical without
+       mismatch took 1,577 CPU-seconds, where the same run on the schematic
+       core takes 1,297.
+     - Magic writes each finger of the layout, and each shorted dummy, as a
+       device of its own, 110 lines against the schematic's 40, and each is a
+       PSP evaluation at every step. The 340 wiring capacitors cost nothing
+       that could be measured. The same run with the couplings under 5 fF
+       lumped to vss took 1,295.
+     - ``layout/merge_fingers.py`` gives each set of parallel fingers one line
+       with m and drops the dummies whose four terminals are one net. Every
+       wiring capacitor stays. The channel simulates that netlist through the
+       cell's extracted key, and the run takes 1,259 CPU-seconds with the bias
+       3.8 uV as on Magic's netlist.
