@@ -43,7 +43,7 @@ layout:
 
 # Extract the drawn core and merge its parallel fingers for the channel benches
 pex: layout
-	signoff extract $(CTIA_CONFIG) ctia
+	signoff extract layout/magic.toml ctia
 	$(PYTHON) layout/merge_fingers.py build/extracted/ctia.spice build/pex/ctia.spice
 
 # Draw the README's picture of the core
