@@ -6,7 +6,7 @@ CTIA integrates the detector current onto a 14 pF cap_cmim for 800 us. A two-sta
 phases that flip 1.4 us after the CTIA's, follows the CTIA's virtual ground (det) and forces the detector's far terminal (det_far) through a switch whose
 drop sits inside the buffer's loop, so the detector sees only the buffer's residual offset. At power-up the channel trims that offset itself
 with a six-step SAR search, and then runs frames of 33 clock periods. A passive switched-capacitor low-pass and a
-CDS stage deliver the frame result on out. All figures here come from the schematic. No block is drawn yet.
+CDS stage deliver the frame result on out. The CTIA core is drawn, and the figures here simulate its extracted layout with the schematic of every other block.
 
 Ports
 -----
@@ -88,19 +88,20 @@ and out moves from vref by about 0.84 of the CTIA output's rise above the low-pa
 Performance
 -----------
 
-The table gives the schematic figures of the CI run of commit b4a0e36, at typical unless it says otherwise.
-The CI run of ``signoff run signoff/channel.toml`` prints every row at every corner, and ``signoff/pending``
-lists what is not met.
+The table gives the figures of the CI run of commit d4610e8, at typical unless it says otherwise. They
+simulate the drawn CTIA core from its extracted layout with the schematic of every other block. The CI run of
+``signoff run signoff/channel.toml`` prints every row at every corner, and ``signoff/pending`` lists what is
+not met.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - limit
-     - schematic
+     - extracted core
    * - bias after calibration
      - 150 uV
-     - 0.2 to 30.7 uV over the three corners, six mismatch seeds at each
+     - 2.0 to 24.9 uV over the three corners, six mismatch seeds at each
    * - calibration done after the supply is valid
      - 350 us
      - 322.4 us
@@ -112,12 +113,14 @@ lists what is not met.
      - 37.0 dB, worse chopper state
    * - integrated output at 10 nA against I T / Cint
      - 1 %
-     - 0.002 to 0.032 % over the three corners
+     - 0.235 to 0.298 % over the three corners
    * - integral nonlinearity, 0 to 20 nA
      - 0.5 % FS
-     - 0.040 % at each of the three corners
+     - 0.036 to 0.044 % over the three corners
    * - power, both supplies
      - 1.1 mW
      - 0.65 mW at typical
+
+The plot shows the typical run of the first mismatch seed.
 
 .. image:: startup.png

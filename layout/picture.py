@@ -1,7 +1,7 @@
 """Layout picture
 
 Renders build/gds/ctia.gds to a small PNG with the kit's layer colours, for the README.
-Run it with `make layout`.
+Run it with `make layout-picture`.
 """
 import argparse
 import os

@@ -147,15 +147,17 @@ that benches read on their tracks.
      - 14 of 10/1 um and xmb8
      - dummy, xmb9 twice, ABBAABBA, xmb9 twice, dummy
 
-The channel benches simulate the drawn core through ``make pex``. It runs
-``signoff extract`` on the GDS, and ``layout/merge_fingers.py`` turns Magic's flat
-netlist into ``build/pex/ctia.spice``. Magic writes each finger and each dummy as
-a device of its own, 110 lines, and the merge gives every set of parallel fingers
-one line with m and drops the dummies whose four terminals are one net. That
-leaves the schematic's 40 lines and all 340 wiring capacitors of Magic's 997 fF.
-The kit's model scales a device's mismatch by its m, so a merged set draws one
-offset with the spread of the whole set. The CTIA's own sign-off,
-``signoff/ctia.toml``, simulates Magic's netlist unmerged. At typical its
-ctia_ramp gain error is 0.665 % there and 0.652 % on the merged netlist, and the
-run takes 118 s against 68 s (``signoff sim`` outside CI, wall time on an idle
-machine).
+The benches simulate the drawn core through ``make pex``. It runs
+``signoff extract`` on the GDS through ``layout/magic.toml``, and
+``layout/merge_fingers.py`` turns Magic's flat netlist into
+``build/pex/ctia.spice``. Magic writes each finger and each dummy as a device of
+its own, 110 lines, and the merge gives every set of parallel fingers one line
+with m and drops the dummies whose four terminals are one net. That leaves the
+schematic's 40 lines and all 340 wiring capacitors of Magic's 997 fF. The kit's
+model scales a device's mismatch by its m, so a merged set draws one offset with
+the spread of the whole set. Both ``signoff/ctia.toml`` and
+``signoff/channel.toml`` name the merged netlist in the cell's extracted key, and
+the CTIA's sign-off matches it against the schematic. At typical, ctia_ramp gives
+a gain error of 0.665 % on Magic's netlist and 0.652 % on the merged one, and
+takes 118 s against 68 s (``signoff sim`` on commit f9d0f8f, outside CI, wall
+time with nothing else running).

@@ -36,7 +36,14 @@ Each block is one file in `spice/`, and its design notes are on a page of its ow
 | bias generator | `spice/bias_gen.spice` | [doc/blocks/bias_gen.rst](doc/blocks/bias_gen.rst) |
 | analog core and channel with its logic | `spice/channel_core.spice`, `spice/channel.spice` | [doc/blocks/channel.rst](doc/blocks/channel.rst) |
 
-## Drawn core
+## Results
+
+Every figure of this section simulates the drawn CTIA core from its extracted layout, with the schematic of every
+other block, in ngspice 45 with the kit's models. None comes from a model. The runs are those of the CI run, which
+is `.ci/run` on a clean clone of commit d4610e8. Corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V,
+−20 °C, small MIM) and fast_hot (ff, 3.6 V, 85 °C, large MIM).
+
+### Drawn core
 
 The CTIA core `ctia` is drawn by one short script, `layout/ctia.py`, from the kit's PCells, and `make layout`
 writes `build/gds/ctia.gds`. Its fingers stand in eight rows of single-finger units. The input pair, the NMOS
@@ -47,56 +54,56 @@ that channel. The script counts these units in `spice/ctia.spice`, so the schema
 
 ![CTIA core layout](doc/ctia_layout.png)
 
-`signoff run signoff/ctia.toml` on commit 7630462 (run outside CI, SIGNOFF PASS) gave these figures, all from the extracted
-layout. Both planted faults of the layout are caught there, the broken centroid by lvs and the half Cint by
-ctia_integrates.
+`make pex` extracts the GDS with Magic (`signoff extract` through `layout/magic.toml`), and
+`layout/merge_fingers.py` gives each set of parallel fingers of that flat netlist one device line with m and drops
+the dummies whose four terminals are one net. Every wiring capacitor stays. Magic's netlist has 110 device lines,
+and every finger was a PSP evaluation at every step: a startup run at typical without mismatch took 1,577
+CPU-seconds on it, 1,259 on the merged netlist and 1,297 on the schematic, with the bias after calibration 3.8,
+3.8 and 1.5 µV (`signoff sim` outside CI on commits 3473697 and f9d0f8f). Both `signoff/ctia.toml` and
+`signoff/channel.toml` simulate the merged netlist, and the CTIA's sign-off matches it against the schematic.
+
+`signoff run signoff/ctia.toml` in the CI run ended SIGNOFF PASS with these figures. Both planted faults of the
+layout are caught there, the broken centroid by lvs and the half Cint by ctia_integrates, which reads 98.3 to
+98.5 % with it.
 
 | check or row | limit | result |
 |---|---|---|
 | KLayout DRC, the kit's deck | no error | no error (density and antenna rules not run) |
-| LVS, Magic and netgen | match | 52 devices and 30 nets match |
+| LVS, Magic and netgen, and the merged netlist against the schematic | match | 40 devices and 13 ports match |
 | area | | 27,733 µm², 171 × 160 µm |
 | wiring capacitance (Magic, capacitance only) | | 997 fF |
-| ctia_integrates, the CTIA alone against a 14 pF cap_cmim | ≤ 1 % | 0.665 % typical, 0.431 % slow_cold, 0.698 % fast_hot, with 10.00 to 10.03 nA reaching det |
+| ctia_integrates, the CTIA alone against a 14 pF cap_cmim | ≤ 1 % | 0.652 % typical, 0.470 % slow_cold, 0.659 % fast_hot, with 10.01 to 10.03 nA reaching det |
 
-The channel benches of `signoff/channel.toml` still simulate the schematic core in CI. With the core's `layout`
-key set, a startup run at typical without mismatch (`signoff sim` on commit 6d19465, outside CI) took 1,577
-CPU-seconds (bias 3.8 µV, cal_done 322.41 µs),
-where the six typical runs on the schematic in the CI run of b4a0e36 took 1,057 on average. At slow_cold it
-took 1,684 (bias 11.3 µV) against 1,115. Half again on the startup and frame runs would add about 12,600
-CPU-seconds to the 27,033 of that CI run, which already misses its budget, so the key waits for a cheaper
-extracted netlist and stands in `signoff/pending`. With the key set, at typical (`signoff sim` on commit 3473697,
-outside CI) the CTIA loop's phase margin is 76.3° (76.6° on the schematic),
-the buffer's supply rejection 36.97 dB and the noise 15.97 pA, both as on the schematic. The frame bench reads
-INL 0.043 % (0.039 % on the schematic after the split, commit 9affb67) and a gain error of 0.26 % (0.011 %). The extraction puts
-27 fF from det to cp and out beside Cint, 0.19 % of it. The whole CI has not yet run with the extracted core, so
-the table below still holds the schematic's figures.
+### Channel
 
-## Results
+`signoff run signoff/channel.toml` in the CI run ended SIGNOFF OPEN, with every failure on the pending list, and
+all 18 startup runs gave a value. The extraction puts 27 fF from det to cp and out beside Cint, 0.19 % of it,
+which is most of the change in the gain error from the schematic's 0.011 % at typical (commit 9affb67).
 
-Every figure below comes from the schematic of every block, simulated in ngspice 45 with the kit's models, and
-names the run that made it. Corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, small MIM) and
-fast_hot (ff, 3.6 V, 85 °C, large MIM). None comes from a model.
+| row | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| bias after calibration, six mismatch seeds | ≤ 150 µV | 3.3 to 19.8 µV | 5.5 to 24.9 µV | 2.0 to 21.8 µV |
+| bias before trim, reported, six seeds | | 19.1 to 43.3 µV | 21.0 to 42.3 µV | 27.8 to 39.9 µV |
+| calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs |
+| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.235 % | 0.298 % | 0.239 % |
+| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.036 % | 0.039 % | 0.044 % |
+| integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.005 % | 0.003 % | 0.006 % |
+| V(det_far) − V(det) at 20 nA, residual bias | | −23.9 µV | −28.9 µV | −13.3 µV |
+| noise over one frame, estimate from .noise | ≤ 50 pA | 16.0 pA | 15.1 pA | 17.0 pA |
+| buffer noise at 1 Hz, choppers standing still | | 752 nV/√Hz | 691 nV/√Hz | 826 nV/√Hz |
+| buffer supply rejection at 100 kHz, worse chopper state | ≥ 26 dB | 37.0 dB | 37.3 dB | 36.8 dB |
+| CTIA loop phase margin, both chopper states | ≥ 45° | 76.3° | 75.4° | 76.8° |
+| buffer loop phase margin, both chopper states | ≥ 45° | 77.4° | 75.6° | 77.6° |
+| trim DAC reference loop phase margin | ≥ 45° | 85.6° | 85.5° | 85.7° |
+| bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs |
+| power, both supplies | ≤ 1.1 mW | 0.65 mW | | |
+| logic outputs unknown after reset | 0 | 0 | | |
+| buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught |
 
-| row | limit | typical | slow_cold | fast_hot | run |
-|---|---|---|---|---|---|
-| bias after calibration, six mismatch seeds | ≤ 150 µV | 0.2 to 20.9 µV | 4.2 to 29.8 µV | 0.4 to 30.7 µV | CI run |
-| bias before trim, reported, six seeds | | 18.9 to 46.6 µV | 18.4 to 46.2 µV | 29.5 to 43.4 µV | CI run |
-| calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs | CI run |
-| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.003 % | 0.032 % | 0.002 % | CI run |
-| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.040 % | 0.040 % | 0.040 % | CI run |
-| integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.002 % | 0.004 % | 0.002 % | CI run |
-| V(det_far) − V(det) at 20 nA, residual bias | | −25.0 µV | −29.1 µV | −14.1 µV | CI run |
-| noise over one frame, estimate from .noise | ≤ 50 pA | 16.0 pA | 15.1 pA | 17.0 pA | CI run |
-| buffer noise at 1 Hz, choppers standing still | | 752 nV/√Hz | 691 nV/√Hz | 826 nV/√Hz | CI run |
-| buffer supply rejection at 100 kHz, worse chopper state | ≥ 26 dB | 37.0 dB | 37.3 dB | 36.8 dB | CI run |
-| CTIA loop phase margin, both chopper states | ≥ 45° | 76.6° | 75.8° | 77.1° | CI run |
-| buffer loop phase margin, both chopper states | ≥ 45° | 77.3° | 75.4° | 77.5° | CI run |
-| trim DAC reference loop phase margin | ≥ 45° | 85.6° | 85.5° | 85.7° | CI run |
-| bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs | CI run |
-| power, both supplies | ≤ 1.1 mW | 0.65 mW | | | CI run |
-| logic outputs unknown after reset | 0 | 0 | | | CI run |
-| buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught | CI run |
+Rows that are not met, and every part that is not built yet, stand in `signoff/pending` with their best figure
+and reason.
+
+### Blocks
 
 The block figures come from the block benches of `benches/blocks.toml`, run one at a time with `signoff sim`
 outside CI, without mismatch unless the row says otherwise. The buffer offset sigma comes from all 20 seeds of
@@ -116,11 +123,8 @@ the buffer offset bench at commit 86c6cff, whose operating point is damped.
 | CDS gain with the 2 pF load | ≥ 0.8 | 0.834 | 0.833 | 0.835 |
 | buffer residual at code 100000 with half high, DC | | −10.3 µV | −10.0 µV | −10.4 µV |
 
-The CI run is `.ci/run` on a clean clone of commit b4a0e36, which runs `signoff run signoff/channel.toml`
-whole. It ended SIGNOFF OPEN, and all 18 startup runs gave a value. Rows that are not met, and every part that is
-not built yet, stand in `signoff/pending` with their best figure and reason. The clkgen and CDS figures of the
-block table come from runs of that commit's circuit, and the other block figures from the same blocks at earlier
-commits.
+The clkgen and CDS figures of the block table come from runs of the circuit of commit b4a0e36, and the other
+block figures from the same blocks at earlier commits, all on the schematic.
 
 The crossings ran each block's shortest bench once without mismatch, with `signoff sim benches/blocks.toml`
 outside CI. slow_hot is ss at 3.0 V and 85 °C, fast_low is ff at 3.0 V, ss_crossed is ss with res bcs and cap
@@ -164,8 +168,9 @@ Run the tests:
     make test
 
 `make test` installs the Python packages of `requirements.txt`, builds the logic library for ngspice from
-`rtl/` and runs pytest. `.ci/run` runs the same tests, draws the CTIA core with `make layout`, and then runs
-`signoff run` on `signoff/channel.toml` and `signoff/ctia.toml`.
+`rtl/` and runs pytest. `.ci/run` runs the same tests, draws and extracts the CTIA core with `make pex`, and
+then runs `signoff run` on `signoff/channel.toml` and `signoff/ctia.toml`. `make main` draws and extracts the core
+too, since the startup bench simulates its extracted netlist.
 
 ## Files
 
@@ -175,7 +180,7 @@ Run the tests:
 | `rtl/` | the control logic in SystemVerilog and its d_cosim wrapper |
 | `benches/` | the ngspice benches that `signoff/channel.toml` and `signoff/ctia.toml` name, and the block benches, crossing corners and review runs of `benches/blocks.toml` |
 | `scripts/` | the measurement scripts behind the frame, noise and logic figures |
-| `layout/` | the layout script of the CTIA core and the script of its picture |
+| `layout/` | the layout script of the CTIA core, the merge of its extracted fingers with the configuration it extracts through, and the script of its picture |
 | `gmid/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and their generator (`make gmid`) |
 | `tests/` | pytest tests of the scripts, and the Icarus tests of the logic |
 | `doc/` | the design review, the design failures, the datasheet and a page for each block (`doc/blocks/`) |
@@ -184,10 +189,11 @@ Run the tests:
 
 | target | what it runs |
 |---|---|
-| `make main` | setup, the logic library and the startup bench at `CORNER` (default typical) |
+| `make main` | setup, the logic library, the extracted core and the startup bench at `CORNER` (default typical) |
 | `make test` | setup, the logic library and pytest |
 | `make startup`, `frame`, `noise`, `psrr`, `power`, `ctia_loop`, `buffer_loop`, `dac_loop`, `bias_start` | one bench at `CORNER` |
 | `make layout` | the CTIA core's GDS, `build/gds/ctia.gds` |
+| `make pex` | Magic's netlist of that GDS and its merged fingers, `build/pex/ctia.spice`, which the benches simulate |
 | `make layout-picture` | the layout picture `doc/ctia_layout.png` |
 | `make ctia_ramp` | the CTIA alone against a reference capacitor (`signoff/ctia.toml`) at `CORNER` |
 | `make block BENCH=name` | one block bench of `benches/blocks.toml` at `CORNER` |
@@ -201,30 +207,36 @@ Run the tests:
 
 ## CPU time
 
-The table gives the CPU seconds of each bench in the CI run of commit b4a0e36, read from its ngspice processes
+The table gives the CPU seconds of each bench in the CI run of commit d4610e8, read from its ngspice processes
 every 5 s, so a figure can be up to 5 s short for each run. Nothing else ran on the machine. The bias_start and
-logic benches took less than 5 s a run. The whole run took 27,033 CPU-seconds (`time` on `.ci/run`, user and
-system), 64 minutes on 8 cores. That misses the budget of 12,000 CPU-seconds, and on 2 cores it would take
-about 3.8 hours against the 120 minutes that a CI run may take. The longest startup run took 1,142 CPU-seconds
-against its time-out of 90 minutes.
+logic benches took less than 5 s a run, and the drawing, extraction and merge of the core about 10 s. The whole
+run took 31,414 CPU-seconds (`time` on `.ci/run`, user and system), 75 minutes on 8 cores. That misses the budget
+of 12,000 CPU-seconds, and on 2 cores it would take about 4.4 hours against the 120 minutes that a CI run may
+take. The longest startup run took 1,354 CPU-seconds against its time-out of 90 minutes. The ngspice rows add up to
+31,186, and the rest went to Python, KLayout, Magic and netgen.
 
-The table predates the drawn core. It holds neither the ctia_ramp bench, which took 53 to 62 CPU-seconds a
-corner on the schematic outside CI, nor the layout faults, nor the cost of the extracted core in the channel benches.
+Every channel bench now simulates the extracted core. The same startup run without mismatch costs the same on
+the merged extracted netlist as on the schematic (1,259 and 1,297 CPU-seconds at typical, section Drawn core).
+The CI run of commit b4a0e36, on the schematic core, took 27,033 CPU-seconds, with startup at 19,102, frame at
+6,202 and power at 649.
 
 | bench | runs | typical | slow_cold | fast_hot | total |
 |---|---|---|---|---|---|
-| startup | 18 | 6343 | 6692 | 6068 | 19102 |
-| frame | 15 | 2028 | 2088 | 2086 | 6202 |
-| noise | 3 | 13 | 14 | 17 | 44 |
-| psrr | 3 | 26 | 29 | 30 | 86 |
-| power | 1 | 649 | | | 649 |
-| ctia_loop | 3 | 149 | 168 | 166 | 484 |
-| buffer_loop | 3 | 38 | 46 | 43 | 127 |
-| dac_loop | 3 | 9 | 11 | 9 | 29 |
+| startup | 18 | 7100 | 7722 | 6868 | 21691 |
+| frame | 15 | 2434 | 2430 | 2494 | 7358 |
+| noise | 3 | 14 | 16 | 19 | 49 |
+| psrr | 3 | 35 | 35 | 38 | 109 |
+| power | 1 | 779 | | | 779 |
+| ctia_loop | 3 | 182 | 195 | 182 | 560 |
+| buffer_loop | 3 | 42 | 52 | 43 | 138 |
+| dac_loop | 3 | 10 | 12 | 11 | 34 |
 | bias_start | 3 | under 5 | under 5 | under 5 | under 15 |
 | logic | 1 | under 5 | | | under 5 |
-| buffer without its Miller capacitor, planted fault | 3 | 34 | 49 | 49 | 132 |
-| all | | | | | 27033 |
+| buffer without its Miller capacitor, planted fault | 3 | 35 | 45 | 40 | 119 |
+| ctia_ramp, `signoff/ctia.toml` | 3 | 57 | 57 | 57 | 170 |
+| half Cint, planted fault | 3 | 58 | 63 | 58 | 178 |
+| broken centroid, planted fault | 0 | | | | no simulation |
+| all | | | | | 31414 |
 
 Every cut of the simulator settings was checked against the figures before it. The cure of the step-too-small
 stops (chgtol 1e-16 and set xtrtol=7, `doc/failures.rst`) moved the bias at typical without mismatch by 0.5 µV
