@@ -57,7 +57,7 @@ that channel. The script counts these units in `spice/ctia.spice`, so the schema
 `make pex` extracts the GDS with Magic (`signoff extract` through `layout/magic.toml`), and
 `layout/merge_fingers.py` gives each set of parallel fingers of that flat netlist one device line with m and drops
 the dummies whose four terminals are one net. Every wiring capacitor stays. Magic's netlist has 110 device lines,
-and every finger was a PSP evaluation at every step: a startup run at typical without mismatch took 1,577
+and every finger is a PSP evaluation at every step. A startup run at typical without mismatch took 1,577
 CPU-seconds on it, 1,259 on the merged netlist and 1,297 on the schematic, with the bias after calibration 3.8,
 3.8 and 1.5 µV (`signoff sim` outside CI on commits 3473697 and f9d0f8f). Both `signoff/ctia.toml` and
 `signoff/channel.toml` simulate the merged netlist, and the CTIA's sign-off matches it against the schematic.
