@@ -11,8 +11,6 @@ The kit's model scales the mismatch of a device by its m, so a merged set draws 
 the spread of the whole set, as the schematic's device with ng fingers does.
 """
 import argparse
-import sys
-from collections import OrderedDict
 from pathlib import Path
 
 JUNCTION = ("ad", "as", "pd", "ps")
@@ -37,7 +35,7 @@ def value(text):
 
 def parameters(words):
     """Split name=value words into a dict, keeping their order."""
-    result = OrderedDict()
+    result = {}
     for word in words:
         if "=" not in word:
             raise SystemExit(f"merge: expected name=value, got {word!r}")
@@ -82,7 +80,7 @@ def read_netlist(path):
 
 def merge(devices):
     """Group parallel fingers and return one device line for each group."""
-    groups = OrderedDict()
+    groups = {}
     others = []
     for words in devices:
         if len(words) < 6 or words[5].lower() not in MOS_MODELS:

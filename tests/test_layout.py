@@ -1,21 +1,12 @@
 """Layout script tests"""
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from layout import ctia as layout
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/layout"
-
-
-def load_layout_script():
-    spec = importlib.util.spec_from_file_location("ctia_layout", ROOT / "layout/ctia.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-layout = load_layout_script()
 
 
 def test_counts_two_units():

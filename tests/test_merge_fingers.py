@@ -1,22 +1,13 @@
 """Merged extracted netlist tests"""
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
+from layout import merge_fingers as merge
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/layout"
-
-
-def load_merge_script():
-    spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout/merge_fingers.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-merge = load_merge_script()
 
 
 def merged_lines(case):
