@@ -409,3 +409,11 @@ the fix that stands in the sources now.
        wiring capacitor stays. The channel simulates that netlist through the
        cell's extracted key, and the run takes 1,259 CPU-seconds with the bias
        3.8 uV as on Magic's netlist.
+   * - make pex
+     - Once ``signoff/ctia.toml`` named the merged netlist in its extracted key,
+       the merge stopped on a finger that already had m.
+     - ``signoff extract`` writes the configuration's own extracted netlist
+       when that key is set, so it handed back the merged netlist and not
+       Magic's.
+     - ``make pex`` extracts through ``layout/magic.toml``, which names the
+       layout and the schematic and no extracted netlist.
