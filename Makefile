@@ -5,8 +5,9 @@ CORNER ?= typical
 PYTHON ?= python3
 SIGNOFF_SIM = signoff sim $(CONFIG)
 
-.PHONY: main setup gmid cosim test logic-test ci startup frame noise psrr power ctia_loop buffer_loop \
-        dac_loop bias_start ctia_ramp layout pex layout-picture ripple-phases block crossings reviews ramp-stops clkgen-ripple clean
+.PHONY: main setup gmid cosim test logic-test ci startup frame noise psrr power model ctia_loop buffer_loop \
+        dac_loop bias_start ctia_ramp layout pex layout-picture ripple-phases block crossings reviews ramp-stops clkgen-ripple flow \
+        calibration-statistics linearity noise-record plots clean
 BLOCKS = signoff sim benches/blocks.toml
 CROSSING_CORNERS = slow_hot fast_low_cold fast_low_hot ss_crossed ff_crossed
 JOBS ?= 8
@@ -33,8 +34,12 @@ test: setup cosim
 logic-test:
 	$(MAKE) -C rtl test
 
+# Run the control logic through the stock OpenROAD flow and time its corners
+flow:
+	$(PYTHON) scripts/flow_bench.py
+
 # Run one bench at one corner
-startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start: cosim pex
+startup frame noise psrr power ctia_loop buffer_loop dac_loop bias_start model: cosim pex
 	$(SIGNOFF_SIM) $@ --corner $(CORNER)
 
 # Draw the CTIA core
@@ -49,6 +54,16 @@ pex: layout
 # Draw the README's picture of the core
 layout-picture: layout
 	$(PYTHON) layout/picture.py
+
+# Draw the datasheet's plots from the run folders that signoff run leaves
+PLOT_RUNS ?= build/signoff/channel/spec
+PLOT_NETLIST ?= extracted CTIA core, schematic of the other blocks
+plots:
+	$(PYTHON) -m scripts.plot_frame $(PLOT_RUNS)/frame --run "$(PLOT_NETLIST), $(PLOT_RUNS)"
+	$(PYTHON) -m scripts.plot_noise $(PLOT_RUNS)/noise/typical --run "typical, $(PLOT_NETLIST), $(PLOT_RUNS)"
+	$(PYTHON) -m scripts.plot_loop $(PLOT_RUNS)/buffer_loop/typical --run "typical, $(PLOT_NETLIST), $(PLOT_RUNS)"
+	$(PYTHON) scripts/plot_startup.py $(PLOT_RUNS)/startup/typical_sample_1 \
+	  --title "Power-up calibration, typical, $(PLOT_NETLIST)"
 
 # Run the CTIA alone at one corner
 ctia_ramp: layout
@@ -100,6 +115,43 @@ ripple-phases: cosim pex
 # Count the supply-ramp runs that stop, 8 seeds at slow_cold and typical, with and without the logic
 ramp-stops: cosim
 	$(PYTHON) scripts/ramp_stops.py --jobs $(JOBS)
+
+# Record calibrations of the channel model over 4000 drawn offsets, outside CI
+# The model's offsets are parameters, so a first program draws them into an
+# include file of lanes, and the bench compiles with it.
+MODEL_RECORDS := build/model
+MODEL_LOGIC := $(addprefix rtl/,reset_sync.sv dual_edge_register.sv sar.sv frame_sequencer.sv channel_logic.sv) \
+               model/channel_model.sv tests/logic/channel_pair.sv
+calibration-statistics:
+	mkdir -p $(MODEL_RECORDS)
+	iverilog -g2012 -Wall -o $(MODEL_RECORDS)/calibration_draws.vvp tests/logic/calibration_draws.sv
+	vvp -n $(MODEL_RECORDS)/calibration_draws.vvp +out=$(MODEL_RECORDS)/calibration_draws.svh
+	iverilog -g2012 -Wall -I $(MODEL_RECORDS) -o $(MODEL_RECORDS)/calibration_statistics.vvp $(MODEL_LOGIC) \
+	  tests/logic/calibration_statistics.sv
+	vvp -n $(MODEL_RECORDS)/calibration_statistics.vvp +summary=$(MODEL_RECORDS)/calibration_statistics.txt \
+	  | tee $(MODEL_RECORDS)/calibration_statistics.log
+	@grep -q '^misses = 0$$' $(MODEL_RECORDS)/calibration_statistics.log || { echo "calibration-statistics: misses"; exit 1; }
+
+# Record the channel model's out from 0 to 20 nA in 0.25 nA, outside CI
+linearity:
+	mkdir -p $(MODEL_RECORDS)
+	iverilog -g2012 -Wall -o $(MODEL_RECORDS)/linearity.vvp $(MODEL_LOGIC) tests/logic/linearity.sv
+	vvp -n $(MODEL_RECORDS)/linearity.vvp +summary=$(MODEL_RECORDS)/linearity.txt | tee $(MODEL_RECORDS)/linearity.log
+	@grep -q '^misses = 0$$' $(MODEL_RECORDS)/linearity.log || { echo "linearity: misses"; exit 1; }
+
+# Record 4000 frames of the channel model with the noise run's input-referred density on det, outside CI
+# A first program writes the density as a table, fits a white level and first-order sources to it
+# and draws seeded samples, which the bench plays into photocurrent on top of 10 nA.
+NOISE_RUN ?= $(PLOT_RUNS)/noise/typical
+NOISE_FRAMES ?= 4000
+noise-record:
+	mkdir -p $(MODEL_RECORDS)
+	$(PYTHON) -m scripts.noise_record $(NOISE_RUN) --frames $(NOISE_FRAMES) --out $(MODEL_RECORDS)
+	iverilog -g2012 -Wall -o $(MODEL_RECORDS)/noise_record.vvp $(MODEL_LOGIC) tests/logic/noise_record.sv
+	vvp -n $(MODEL_RECORDS)/noise_record.vvp +expectation=$(MODEL_RECORDS)/noise_expected.txt \
+	  +samples=$(MODEL_RECORDS)/noise_current.txt +summary=$(MODEL_RECORDS)/noise_record.txt \
+	  | tee $(MODEL_RECORDS)/noise_record.log
+	@grep -q '^misses = 0$$' $(MODEL_RECORDS)/noise_record.log || { echo "noise-record: misses"; exit 1; }
 
 # Run the whole of CI
 ci:

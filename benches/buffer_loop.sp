@@ -13,6 +13,8 @@
 * The loop returns through both inputs (det and sense), so it is broken at the buffer's output
 * by Tian's method (voltage then current injection) between bufo and force.
 * AC bench: no supply ripple, it does not bear on the loop gain.
+* Writes in the run folder loop_gain_ph1.txt and loop_gain_ph2.txt, one for each state: the loop
+* gain in dB and its phase in degrees against frequency, read by scripts/plot_loop.py.
 * Bench-only aids (R7): a noiseless 1e15 H inductor with a source from out to det closes the DC
 * path across Cint (out = det + 0.4 V); a second one holds det at DC from vhold, set by secant
 * steps until it carries under 2 nA, so the operating point is the free one. Both are open at
@@ -124,6 +126,8 @@ foreach state 1 2
     * refer the unwrapped phase to the low-frequency end, so an unstable loop reads negative
     let ph_start = ph[0]
     let ph = ph - 360 * floor((ph_start + 180) / 360)
+    * write the loop gain's curve for the plot
+    wrdata loop_gain_ph{$state}.txt gdb ph
     * the buffer's own gain with its real load, loop gain over feedback factor
     let abuf = mag(tt/{$acv}.beta)
     let gbw = 0

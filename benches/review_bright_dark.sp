@@ -9,6 +9,7 @@ Review run, a bright frame then two dark ones
 * over its whole 825 us, reset included, which must agree within 10 uV, and
 * its peak in each reset period is printed.
 .include $ROOT/benches/frame/circuit.sp
+.include $ROOT/benches/frame/output.sp
 .include $ROOT/benches/frame/bench_phases.sp
 .param dark=0.76n
 iphoto det det_far pwl(0 0 10u 20n 837.5u 20n 837.51u 0)

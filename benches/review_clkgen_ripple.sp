@@ -7,6 +7,7 @@ Review run, a dark frame with clkgen's phases at both ripple polarities
 * periods and the bias across the detector over the 32 whole periods of the
 * integration are printed for each polarity.
 .include $ROOT/benches/frame/circuit.sp
+.include $ROOT/benches/frame/output.sp
 .param iphoto=0 dark=0.76n
 iphoto det det_far pwl(0 0 10u {iphoto})
 

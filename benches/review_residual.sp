@@ -8,6 +8,7 @@ Review run, headroom with the residual bias of either sign
 * The internal CTIA and buffer nets read here are listed in spice/probed_nets.toml, which the
 * layout labels on metal, so an extracted core keeps their names.
 .include $ROOT/benches/frame/circuit.sp
+.include $ROOT/benches/frame/output.sp
 .include $ROOT/benches/frame/bench_phases.sp
 .param iphoto=0 residual=0 dark=0.76n
 iphoto det det_far pwl(0 0 10u {iphoto})

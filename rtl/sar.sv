@@ -1,7 +1,7 @@
 // SAR: six-step trim search with a half-unit rounding cell
 //
 // Registers on the falling clock edge: the decision edge of each calibration
-// step is the falling edge after the strobe (timing.md). cmp = 1 means the
+// step is the falling edge after the strobe. cmp = 1 means the
 // trial code was too low, so the bit is kept; cmp = 0 clears it. half stays
 // high through the trials and drops with the loaded code, so the search rounds
 // to +-1/2 LSB. test_load loads test_code instead, at a falling edge.

@@ -87,6 +87,7 @@ def deck(title, body_path, parameters):
     header = os.environ["SIGNOFF_HEADER"]
     lines = [title, f".include {header}", *cell_includes(os.environ["SIGNOFF_NETLIST"]),
              (ROOT / "benches" / "frame" / "circuit.sp").read_text(),
+             (ROOT / "benches" / "frame" / "output.sp").read_text(),
              (ROOT / "benches" / "frame" / "bench_phases.sp").read_text(), body_path.read_text()]
     # The last definition of a parameter holds, so these follow the body's defaults.
     lines += [f".param {name}={value}" for name, value in parameters.items()]
@@ -106,6 +107,13 @@ def start(folder, text):
     process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     STARTED.append(process)
     return process
+
+
+def stop_runs():
+    """End the runs still going, so a failed bench leaves nothing behind."""
+    for process in STARTED:
+        if process.poll() is None:
+            process.kill()
 
 
 def finish(process, folder, names):
@@ -187,10 +195,7 @@ def main():
             locked(folder, names, jobs)
     except FrameError as error:
         print(f"frame: {error}", file=sys.stderr)
-        # End the runs still going, so a failed bench leaves nothing behind.
-        for process in STARTED:
-            if process.poll() is None:
-                process.kill()
+        stop_runs()
         return 1
     return 0
 

@@ -1,4 +1,4 @@
-"""Logic figures from the Icarus reset and SAR tests."""
+"""Logic figures from the Icarus reset test, SAR test and logic bench."""
 
 import re
 import subprocess
@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["reset_sync.sv", "dual_edge_register.sv", "sar.sv", "frame_sequencer.sv", "channel_logic.sv"]
+MODEL = ROOT / "model" / "channel_model.sv"
+PAIR = ROOT / "tests" / "logic" / "channel_pair.sv"
 
 
 class LogicOutputError(Exception):
@@ -15,10 +17,14 @@ class LogicOutputError(Exception):
 
 
 def read_figure(output, name):
-    found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise LogicOutputError(f"expected one line '{name} = N', found {len(found)}")
-    return int(found[0])
+    """Read the one line 'name = N'; any other line that sets name is garbled."""
+    lines = [line for line in output.splitlines() if re.match(rf"^{name}\s*=", line)]
+    if len(lines) != 1:
+        raise LogicOutputError(f"expected one line '{name} = N', found {len(lines)}")
+    found = re.fullmatch(rf"{name} = (\d+)", lines[0])
+    if not found:
+        raise LogicOutputError(f"garbled line '{lines[0]}'")
+    return int(found.group(1))
 
 
 def read_counts(output):
@@ -31,9 +37,22 @@ def read_counts(output):
     return passed, failed
 
 
-def run_test(name, folder):
+def read_bench(output):
+    """Read the logic bench's failures and check them against its counts and miss lines."""
+    failures = read_figure(output, "failures")
+    passed, failed = read_counts(output)
+    misses = len(re.findall(r"^miss: ", output, re.MULTILINE))
+    if misses != failures:
+        raise LogicOutputError(f"failures = {failures} but {misses} miss lines")
+    if failed > failures or (failed == 0) != (failures == 0):
+        raise LogicOutputError(f"failures = {failures} against {failed} failed lanes")
+    return failures, passed, failed
+
+
+def run_test(name, folder, extra=()):
+    """Compile one bench of tests/logic with the RTL and run it; return its output."""
     binary = Path(folder) / f"{name}.vvp"
-    sources = [str(ROOT / "rtl" / source) for source in SOURCES]
+    sources = [str(ROOT / "rtl" / source) for source in SOURCES] + [str(path) for path in extra]
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *sources,
                     str(ROOT / "tests" / "logic" / f"{name}.sv")], check=True, cwd=ROOT)
     result = subprocess.run(["vvp", "-n", str(binary)], check=True, cwd=ROOT,
@@ -52,12 +71,22 @@ def main():
             sar_output = run_test("sar_test", folder)
             misses = read_figure(sar_output, "misses")
             read_counts(sar_output)
-        except (LogicOutputError, subprocess.CalledProcessError, FileNotFoundError) as error:
+            print("logic: running the logic bench on the channel model in Icarus", flush=True)
+            bench_output = run_test("logic_bench", folder, [MODEL, PAIR])
+            failures, passed, failed = read_bench(bench_output)
+        except (LogicOutputError, subprocess.CalledProcessError, subprocess.TimeoutExpired,
+                FileNotFoundError) as error:
             print(f"logic: {error}", file=sys.stderr)
             return 1
+    # list the bench's misses in the log
+    for line in bench_output.splitlines():
+        if line.startswith("miss: "):
+            print(f"logic: {line}", file=sys.stderr)
+    print(f"logic: the logic bench passed {passed} lanes and failed {failed}", flush=True)
     print(f"reset_unknowns = {unknowns}")
     print(f"reset_failures = {reset_failed}")
     print(f"sar_misses = {misses}")
+    print(f"failures = {failures}")
     return 0
 
 

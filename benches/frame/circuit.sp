@@ -1,7 +1,8 @@
 * Frame bench circuit
-* The signal path alone: bias_gen, ctia, lpf, cds, the comparator as the load
-* of out, the chopped buffer, trim_dac at the middle code 100000 and
-* cal_switch in frame mode, wired as in spice/channel_core.spice. The level
+* The signal path alone up to the low-pass: bias_gen, ctia, lpf, the chopped
+* buffer, trim_dac at the middle code 100000 and cal_switch in frame mode,
+* wired as in spice/channel_core.spice. benches/frame/output.sp adds the CDS
+* and the comparator as the load of out. The level
 * shifters, clkgen and the logic are left out (startup proves them): each
 * control line and its complement come from bench sources at the supply's
 * level with 5 ns edges through 500 ohm, as a level shifter drives them.
@@ -78,8 +79,6 @@ xbias vdd 0 ib_ctia ib_buf ib_dac ib_cmp ib_lpf bias_gen
 xctia det vref integrator cp ib_ctia ph1 ph1_b ph2 ph2_b rst rst_b vdd 0 ctia
 xctia_control cp integrator vref rst pre vdd 0 ctia_control
 xlpf integrator lpf_out ph1 ph1_b ph2 ph2_b cal cal_b pre pre_b clamp ib_lpf vdd 0 lpf
-xcds lpf_out out vref track track_b clamp clamp_b ph2 ph2_b vdd 0 cds
-xcmp out vref strobe cmp ib_cmp cal cal_b vdd vddl 0 comparator
 xbuf det sense force trimp trimn ib_buf bph1 bph1_b bph2 bph2_b vdd 0 buffer
 xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b half half_b trimp trimn vref ib_dac vdd 0 trim_dac
 xcal force sense det_far det cal cal_b vdd 0 cal_switch
@@ -90,10 +89,6 @@ cwdet det 0 30f
 cwfar det_far 0 30f
 cwsense sense 0 20f
 cwout integrator 0 30f
-
-* Load the outputs with the next stages
-xload out 0 cap_cmim w=36.5u l=36.5u
-ccmp cmp 0 10f
 
 * Charge a reference capacitor over the output range
 * A 14 pF cap_cmim as the kit gives it at this corner, ramped from 0.8 to
