@@ -54,8 +54,12 @@ column says what has been run on the schematic so far. A row that says
      - critical
      - A sign-only six-step SAR stops a whole LSB below the null.
      - A half-unit cell is on during the trials and off in the loaded code.
-     - tests/logic/sar_test.sv, offsets from -2.5 to +2.5 mV in 10 uV steps
-     - run, 501 of 501 offsets within 1/2 LSB
+     - tests/logic/sar_test.sv, offsets from -2.5 to +2.5 mV in 10 uV
+       steps, and the logic bench around the channel model, offsets from
+       -900 to +900 uV in 15 uV steps at comparator offsets of -0.7, 0 and
+       +0.7 mV
+     - run, 501 of 501 offsets within 1/2 LSB, and every offset of the logic
+       bench within 1/2 LSB plus the comparator's offset referred to the bias
    * - R3
      - critical
      - An LSB set by I_unit/gm1 moves 1.41 times over temperature.
@@ -228,8 +232,11 @@ column says what has been run on the schematic so far. A row that says
        fingers, would not fail its named row.
      - The half Cint in the count that the layout and the schematic share,
        and a finger wired to the other device's drain.
-     - signoff run with each fault
-     - not run, the layout is not drawn yet
+     - signoff run with each fault, and the model bench's block fits on the
+       half-Cint netlist
+     - run in the CI run of commit d4610e8: the finger fails lvs and the half
+       Cint fails ctia_integrates at 98.3 to 98.5 %. The model's fitted Cint
+       falls from 14.05 to 7.03 pF at typical (outside CI).
    * - Q6
      - major
      - The low-pass still holds part of a bright frame when the CDS clamp

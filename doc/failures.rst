@@ -417,3 +417,32 @@ the fix that stands in the sources now.
        Magic's.
      - ``make pex`` extracts through ``layout/magic.toml``, which names the
        layout and the schematic and no extracted netlist.
+   * - power bench
+     - In a CI run on a slower machine shared by the other benches, the power
+       run at typical had not finished after 30 minutes.
+     - The bench had the default time-out, and its run takes 779 CPU-seconds
+       on this machine with nothing else running.
+     - The power bench now has a time-out of 60 minutes, as the frame bench
+       does.
+   * - channel model
+     - The model's first frame in the dark ramped 0.042 V at typical, where
+       the transistors ramped 0.144 V.
+     - The buffer offset came from the DC trim sweep (0.06 uV at code
+       100000). With its choppers and the supply ripple running, the buffer
+       leaves -30 uV across the detector, 1.8 nA.
+     - The model bench fits the buffer offset from a dark run of four periods
+       on the transistor circuit of its frame, and the model's 10 nA frame
+       then agrees within 0.24 % at typical.
+   * - channel model
+     - The model's integrator started each frame from 1.1 V and not from the
+       precharge level.
+     - The logic releases rst and pre on one clk edge, and the model updated
+       between the two events, when pre was already low and rst still high.
+     - The model waits one delta cycle after an input event, so both lines
+       settle before it updates.
+   * - model bench, comparator
+     - Every decision of the first comparator run was low, from -0.5 to
+       +0.5 mV.
+     - The comparator alone, without mismatch, has a systematic offset of
+       0.6 to 0.7 mV at typical.
+     - The run sweeps from -2 to +2 mV in steps of 0.2 mV.

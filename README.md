@@ -64,7 +64,8 @@ CPU-seconds on it, 1,259 on the merged netlist and 1,297 on the schematic, with 
 
 `signoff run signoff/ctia.toml` in the CI run ended SIGNOFF PASS with these figures. Both planted faults of the
 layout are caught there, the broken centroid by lvs and the half Cint by ctia_integrates, which reads 98.3 to
-98.5 % with it.
+98.5 % with it. The half Cint also halves the channel model's Cint, fitted at 7.03 pF against 14.05 pF at
+typical (`python3 -m scripts.model_bench --blocks-only` on the patched and extracted netlist, outside CI).
 
 | check or row | limit | result |
 |---|---|---|
@@ -98,7 +99,12 @@ which is most of the change in the gain error from the schematic's 0.011 % at ty
 | bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs |
 | power, both supplies | ≤ 1.1 mW | 0.65 mW | | |
 | logic outputs unknown after reset | 0 | 0 | | |
+| model against transistors, CTIA ramp of a 10 nA frame | ≤ 2 % | 0.24 % | 0.56 % | 0.24 % |
+| logic bench failures, RTL against the model | 0 | 0 of 384 checks | | |
+| control logic routing violations, OpenROAD flow | 0 | 0 | | |
+| control logic worst setup and hold slack, slow and fast corners | ≥ 0 ns | 4999.68 and 0.176 ns | | |
 | buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught |
+| SAR that tries the LSB first, planted fault | fails logic_bench | caught, 253 failures | | |
 
 Rows that are not met, and every part that is not built yet, stand in `signoff/pending` with their best figure
 and reason.
@@ -154,8 +160,8 @@ ripple's polarity, stand with their results in `doc/design_review.rst` (rows S1 
 ## Fresh machine
 
 You need the tools that this machine kind carries: ngspice 45 with its `vlnggen` script, Verilator, Icarus
-Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic, Netgen, Python 3 and the
-sign-off command `signoff`. The last line of
+Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic, Netgen, OpenROAD and Yosys
+with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and the sign-off command `signoff`. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list `signoff/pending`.
 
@@ -178,11 +184,13 @@ too, since the startup bench simulates its extracted netlist.
 |---|---|
 | `spice/` | one leaf block a file, `channel_core.spice` wiring the analog blocks and `channel.spice` adding the logic |
 | `rtl/` | the control logic in SystemVerilog and its d_cosim wrapper |
+| `model/` | the real-number channel model and its frame run for the model bench |
+| `flow/` | the OpenROAD flow's configuration and constraints for the control logic |
 | `benches/` | the ngspice benches that `signoff/channel.toml` and `signoff/ctia.toml` name, and the block benches, crossing corners and review runs of `benches/blocks.toml` |
-| `scripts/` | the measurement scripts behind the frame, noise and logic figures |
+| `scripts/` | the measurement scripts behind the frame, model, noise, logic and flow figures, and the datasheet's plots |
 | `layout/` | the layout script of the CTIA core, the merge of its extracted fingers with the configuration it extracts through, and the script of its picture |
 | `gmid/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and their generator (`make gmid`) |
-| `tests/` | pytest tests of the scripts, and the Icarus tests of the logic |
+| `tests/` | pytest tests of the scripts, the Icarus tests and logic bench of the logic, and the long records on the model |
 | `doc/` | the design review, the design failures, the datasheet and a page for each block (`doc/blocks/`) |
 
 ## Make targets
@@ -191,7 +199,10 @@ too, since the startup bench simulates its extracted netlist.
 |---|---|
 | `make main` | setup, the logic library, the extracted core and the startup bench at `CORNER` (default typical) |
 | `make test` | setup, the logic library and pytest |
-| `make startup`, `frame`, `noise`, `psrr`, `power`, `ctia_loop`, `buffer_loop`, `dac_loop`, `bias_start` | one bench at `CORNER` |
+| `make startup`, `frame`, `noise`, `psrr`, `power`, `model`, `ctia_loop`, `buffer_loop`, `dac_loop`, `bias_start` | one bench at `CORNER` |
+| `make flow` | the control logic through the stock OpenROAD flow, with its violations and slack |
+| `make linearity`, `calibration-statistics`, `noise-record` | the long records on the model of the datasheet's Channel model section |
+| `make plots` | the datasheet's plots from the run folders of `signoff run` |
 | `make layout` | the CTIA core's GDS, `build/gds/ctia.gds` |
 | `make pex` | Magic's netlist of that GDS and its merged fingers, `build/pex/ctia.spice`, which the benches simulate |
 | `make layout-picture` | the layout picture `doc/ctia_layout.png` |
