@@ -109,10 +109,10 @@ Timing
 Performance
 -----------
 
-The analog figures come from the CI run of commit d4610e8 on the drawn CTIA core's extracted layout, with the
-schematic of every other block, in ngspice 45 with the kit's models. The model, logic and flow figures come
-from the runs that the last column names. ``signoff run signoff/channel.toml`` prints every row at every
-corner, and ``signoff/pending`` lists what is not met.
+Every figure of the table comes from the CI run of commit c4dfcf8, ``.ci/run`` on a clean clone, in which
+``signoff run`` ended SIGNOFF PASS on both configurations. The analog figures simulate the drawn CTIA core's
+extracted layout with the schematic of every other block, in ngspice 45 with the kit's models. The last column
+says where each figure comes from, and ``signoff/pending`` lists what is not met.
 
 .. list-table::
    :header-rows: 1
@@ -137,15 +137,15 @@ corner, and ``signoff/pending`` lists what is not met.
      - extracted core
    * - integrated output at 10 nA against I T / Cint
      - 1 %
-     - 0.235 %
-     - 0.298 %
-     - 0.239 %
+     - 0.231 %
+     - 0.297 %
+     - 0.229 %
      - extracted core
    * - integral nonlinearity of out, 0 to 20 nA
      - 0.5 % FS
      - 0.036 %
      - 0.039 %
-     - 0.044 %
+     - 0.043 %
      - extracted core
    * - noise over one frame, estimate from .noise
      - 50 pA
@@ -170,30 +170,30 @@ corner, and ``signoff/pending`` lists what is not met.
      - 0.24 %
      - 0.56 %
      - 0.24 %
-     - model and extracted core, MODEL_RUN
+     - model against the extracted core
    * - logic bench failures
      - 0
      - 0 of 384 checks
      -
      -
-     - RTL and model in Icarus, LOGIC_RUN
+     - RTL and model in Icarus
    * - routing violations of the control logic
      - 0
      - 0
      -
      -
-     - OpenROAD flow, FLOW_RUN
+     - OpenROAD flow
    * - worst setup and hold slack, slow and fast corners, 5 % derate
      - 0 ns
      - 4999.68 ns and 0.176 ns
      -
      -
-     - OpenROAD flow, FLOW_RUN
+     - OpenROAD flow
 
 Curves
 ------
 
-Power-up calibration at typical, first mismatch seed, extracted core (CI run of commit d4610e8). The CTIA
+Power-up calibration at typical, first mismatch seed, extracted core (CI run of commit c4dfcf8). The CTIA
 output shows the six steps of the search. Once S_far closes after cal_done, the detector sees the chopped
 buffer's offset as a square wave of about 1.5 mV at 40 kHz, and its average over each clk period is the bias
 of the table.
@@ -201,18 +201,18 @@ of the table.
 .. image:: startup.png
 
 Frame output against photocurrent at the three corners, with each corner's least-squares line and its
-deviation in percent of full scale below (CI run of commit d4610e8, extracted core).
+deviation in percent of full scale below (CI run of commit c4dfcf8, extracted core).
 
 .. image:: frame.png
 
 Input-referred noise density of the integrating channel at typical, estimate from .noise with the choppers
-standing still, and the frame's sinc-squared weight (CI run of commit d4610e8, extracted core). The band that
+standing still, and the frame's sinc-squared weight (CI run of commit c4dfcf8, extracted core). The band that
 counts lies below 1 kHz, where the chopped buffer's white noise sets the floor.
 
 .. image:: noise.png
 
 Loop gain of the buffer at typical in both chopper states, with the detector load and the extracted CTIA core
-beside it (``signoff sim`` of the buffer_loop bench on commit 249f142).
+beside it (CI run of commit c4dfcf8).
 
 .. image:: buffer_loop.png
 
@@ -236,7 +236,7 @@ detector adds its dark current, and its capacitance takes charge when the bias s
 The model bench (``scripts/model_bench.py``) fits every parameter at the corner from block runs on the kit's
 models, with the extracted CTIA core. It then runs the model and the transistors on one 10 nA frame of the
 frame bench's timing, the CTIA with its buffer, trim DAC, low-pass, detector and supply ripple, and compares
-the CTIA ramp over 31 periods.
+the CTIA ramp over 31 periods. The table gives its figures in the CI run of commit c4dfcf8.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +322,7 @@ Long records on the model run as make targets outside CI.
        448.7 uV.
    * - ``make noise-record``
      - 4000 frames at 10 nA after calibration, with a seeded input noise current of the .noise estimate's
-       density at typical from 0.1 Hz to 40 kHz
+       density at typical (its noise run in the CI run of commit d4610e8) from 0.1 Hz to 40 kHz
      - 15.92 pA rms referred to the input, against 15.99 pA through the model's frame weight (ratio 0.996,
        bounds 0.944 to 1.056 at 4000 frames)
 

@@ -38,9 +38,10 @@ Each block is one file in `spice/`, and its design notes are on a page of its ow
 
 ## Results
 
-Every figure of this section simulates the drawn CTIA core from its extracted layout, with the schematic of every
-other block, in ngspice 45 with the kit's models. None comes from a model. The runs are those of the CI run, which
-is `.ci/run` on a clean clone of commit d4610e8. Corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V,
+Every analog figure of this section simulates the drawn CTIA core from its extracted layout, with the schematic of
+every other block, in ngspice 45 with the kit's models. The model row compares the channel model with those
+transistors, and the logic and flow rows come from the RTL in Icarus and from the OpenROAD flow. The runs are those
+of the CI run, which is `.ci/run` on a clean clone of commit c4dfcf8. Corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V,
 −20 °C, small MIM) and fast_hot (ff, 3.6 V, 85 °C, large MIM).
 
 ### Drawn core
@@ -77,17 +78,17 @@ typical (`python3 -m scripts.model_bench --blocks-only` on the patched and extra
 
 ### Channel
 
-`signoff run signoff/channel.toml` in the CI run ended SIGNOFF OPEN, with every failure on the pending list, and
-all 18 startup runs gave a value. The extraction puts 27 fF from det to cp and out beside Cint, 0.19 % of it,
-which is most of the change in the gain error from the schematic's 0.011 % at typical (commit 9affb67).
+`signoff run signoff/channel.toml` in the CI run ended SIGNOFF PASS, and all 18 startup runs gave a value. The extraction puts 27 fF from det to cp and out beside Cint, 0.19 % of it,
+which is most of the change in the gain error from the schematic's 0.011 % at typical (commit 9affb67). The
+datasheet `doc/datasheet.rst` gives the same figures with the model's fitted parameters and the main curves.
 
 | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | bias after calibration, six mismatch seeds | ≤ 150 µV | 3.3 to 19.8 µV | 5.5 to 24.9 µV | 2.0 to 21.8 µV |
 | bias before trim, reported, six seeds | | 19.1 to 43.3 µV | 21.0 to 42.3 µV | 27.8 to 39.9 µV |
 | calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs |
-| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.235 % | 0.298 % | 0.239 % |
-| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.036 % | 0.039 % | 0.044 % |
+| integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.231 % | 0.297 % | 0.229 % |
+| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.036 % | 0.039 % | 0.043 % |
 | integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.005 % | 0.003 % | 0.006 % |
 | V(det_far) − V(det) at 20 nA, residual bias | | −23.9 µV | −28.9 µV | −13.3 µV |
 | noise over one frame, estimate from .noise | ≤ 50 pA | 16.0 pA | 15.1 pA | 17.0 pA |
@@ -218,36 +219,41 @@ too, since the startup bench simulates its extracted netlist.
 
 ## CPU time
 
-The table gives the CPU seconds of each bench in the CI run of commit d4610e8, read from its ngspice processes
-every 5 s, so a figure can be up to 5 s short for each run. Nothing else ran on the machine. The bias_start and
-logic benches took less than 5 s a run, and the drawing, extraction and merge of the core about 10 s. The whole
-run took 31,414 CPU-seconds (`time` on `.ci/run`, user and system), 75 minutes on 8 cores. That misses the budget
-of 12,000 CPU-seconds, and on 2 cores it would take about 4.4 hours against the 120 minutes that a CI run may
-take. The longest startup run took 1,354 CPU-seconds against its time-out of 90 minutes. The ngspice rows add up to
-31,186, and the rest went to Python, KLayout, Magic and netgen.
+The table gives the CPU seconds of each bench in the CI run of commit c4dfcf8, read from its ngspice processes
+every 5 s, so a figure can be up to 5 s short for each run. Nothing else ran on the machine. The bias_start
+bench took less than 5 s a run, and the drawing, extraction and merge of the core about 10 s. The logic bench
+and the SAR fault run in Icarus, which the sampling did not read. A `time` run of the logic bench outside CI
+took about 20 CPU-seconds. The flow printed its own children's CPU time. The whole run took 33,619
+CPU-seconds (`time` on `.ci/run`, user and system), 77 minutes on 8 cores. That misses the budget of 12,000
+CPU-seconds, and on 2 cores it would take about 4.7 hours against the 120 minutes that a CI run may take. The
+longest startup run took 1,334 CPU-seconds against its time-out of 90 minutes. The ngspice rows add up to
+33,211, and the rest went to Python, Icarus, OpenROAD, Yosys, KLayout, Magic and netgen.
 
-Every channel bench now simulates the extracted core. The same startup run without mismatch costs the same on
-the merged extracted netlist as on the schematic (1,259 and 1,297 CPU-seconds at typical, section Drawn core).
-The CI run of commit b4a0e36, on the schematic core, took 27,033 CPU-seconds, with startup at 19,102, frame at
-6,202 and power at 649.
+The model bench costs most in its two transistor runs on the frame circuit with the supply ripple: the 10 nA
+frame took 355 to 372 CPU-seconds and the four-period dark run about 70. Without the ripple the same frame
+circuit runs about four times faster (150 µs at typical, 16 against 63 CPU-seconds, outside CI). The CI run of
+commit d4610e8, before the model, the logic bench and the flow, took 31,414 CPU-seconds.
 
 | bench | runs | typical | slow_cold | fast_hot | total |
 |---|---|---|---|---|---|
-| startup | 18 | 7100 | 7722 | 6868 | 21691 |
-| frame | 15 | 2434 | 2430 | 2494 | 7358 |
-| noise | 3 | 14 | 16 | 19 | 49 |
-| psrr | 3 | 35 | 35 | 38 | 109 |
-| power | 1 | 779 | | | 779 |
-| ctia_loop | 3 | 182 | 195 | 182 | 560 |
-| buffer_loop | 3 | 42 | 52 | 43 | 138 |
-| dac_loop | 3 | 10 | 12 | 11 | 34 |
+| startup | 18 | 6991 | 7634 | 6915 | 21539 |
+| frame | 15 | 2656 | 2642 | 2726 | 8024 |
+| noise | 3 | 16 | 17 | 19 | 52 |
+| psrr | 3 | 32 | 38 | 37 | 106 |
+| power | 1 | 826 | | | 826 |
+| model | 21 | 445 | 452 | 467 | 1364 |
+| ctia_loop | 3 | 166 | 191 | 223 | 581 |
+| buffer_loop | 3 | 46 | 67 | 61 | 175 |
+| dac_loop | 3 | 13 | 14 | 12 | 39 |
 | bias_start | 3 | under 5 | under 5 | under 5 | under 15 |
-| logic | 1 | under 5 | | | under 5 |
-| buffer without its Miller capacitor, planted fault | 3 | 35 | 45 | 40 | 119 |
-| ctia_ramp, `signoff/ctia.toml` | 3 | 57 | 57 | 57 | 170 |
-| half Cint, planted fault | 3 | 58 | 63 | 58 | 178 |
+| logic | 1 | not sampled | | | not sampled |
+| flow | 1 | 86 | | | 86 |
+| buffer without its Miller capacitor, planted fault | 3 | 32 | 47 | 42 | 122 |
+| SAR that tries the LSB first, planted fault | 1 | not sampled | | | not sampled |
+| ctia_ramp, `signoff/ctia.toml` | 3 | 63 | 63 | 68 | 195 |
+| half Cint, planted fault | 3 | 64 | 64 | 59 | 187 |
 | broken centroid, planted fault | 0 | | | | no simulation |
-| all | | | | | 31414 |
+| all | | | | | 33619 |
 
 Every cut of the simulator settings was checked against the figures before it. The cure of the step-too-small
 stops (chgtol 1e-16 and set xtrtol=7, `doc/failures.rst`) moved the bias at typical without mismatch by 0.5 µV
