@@ -50,23 +50,6 @@ module calibration_lane #(
                    .ComparatorKickV(ComparatorKickV), .TickNs(TickNs))
         pair (.clk(lane_clk), .test_load(1'b0), .test_code(6'd0), .photocurrent(0.0), .*);
 
-    // Change of comparator decision per volt of bias: one step integrates
-    // -bias / R_cal for one period onto Cint, and the CDS passes the ramp.
-    function automatic real sensitivity();
-        return pair.analog.model.CdsGain * Period * 1e-9
-               / (pair.analog.model.RcalOhm * pair.analog.model.CintF)
-               * pair.analog.model.OtaGain / (1.0 + pair.analog.model.OtaGain);
-    endfunction
-
-    // Code that rounds the offset to the nearest LSB, held to the range
-    function automatic int expected_code(input real level);
-        int code;
-        code = int'($ceil(level)) - 1;
-        if (code < 0) code = 0;
-        if (code > 63) code = 63;
-        return code;
-    endfunction
-
     // count strobes
     always @(posedge strobe) strobes++;
 
@@ -85,10 +68,10 @@ module calibration_lane #(
         wait (cal_done === 1'b1 || timeout === 1'b1);
         #1;
         // decision level of the search with the comparator's offset
-        level = 32.0 + (pair.analog.model.HalfStepV - BufferOffsetV - ComparatorOffsetV / sensitivity())
+        level = 32.0 + (pair.analog.model.HalfStepV - BufferOffsetV - ComparatorOffsetV / pair.sensitivity(Period))
                 / pair.analog.model.TrimLsbV;
-        low  = expected_code(level - TieLsb);
-        high = expected_code(level + TieLsb);
+        low  = pair.expected_code(level - TieLsb);
+        high = pair.expected_code(level + TieLsb);
         text = "";
         if (cal_done !== 1'b1)
             text = "cal_done, found none";

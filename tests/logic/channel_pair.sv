@@ -53,4 +53,20 @@ module channel_pair #(
     end else begin : analog
         channel_model model (.*);
     end
+
+    // Change of comparator decision per volt of bias: one step integrates
+    // -bias / R_cal for one clk period onto Cint, and the CDS passes the ramp.
+    function automatic real sensitivity(input real period_ns);
+        return analog.model.CdsGain * period_ns * 1e-9 / (analog.model.RcalOhm * analog.model.CintF)
+               * analog.model.OtaGain / (1.0 + analog.model.OtaGain);
+    endfunction
+
+    // Code that rounds a decision level to the nearest LSB, held to the range
+    function automatic int expected_code(input real level);
+        int code;
+        code = int'($ceil(level)) - 1;
+        if (code < 0) code = 0;
+        if (code > 63) code = 63;
+        return code;
+    endfunction
 endmodule

@@ -101,28 +101,11 @@ module logic_bench_lane #(
         return a - b < 0.001 && b - a < 0.001;
     endfunction
 
-    // Change of comparator decision per volt of bias: one step integrates
-    // -bias / R_cal for one period onto Cint, and the CDS passes the ramp.
-    function automatic real sensitivity();
-        return pair.analog.model.CdsGain * Period * 1e-9
-               / (pair.analog.model.RcalOhm * pair.analog.model.CintF)
-               * pair.analog.model.OtaGain / (1.0 + pair.analog.model.OtaGain);
-    endfunction
-
     // Trial level of the search: a code is kept while it lies below it
     function automatic real decision_level();
         real offset;
-        offset = BufferOffsetV + ComparatorOffsetV / sensitivity();
+        offset = BufferOffsetV + ComparatorOffsetV / pair.sensitivity(Period);
         return 32.0 + (pair.analog.model.HalfStepV - offset) / pair.analog.model.TrimLsbV;
-    endfunction
-
-    // Code that rounds the offset to the nearest LSB, held to the range
-    function automatic int expected_code(input real level);
-        int code;
-        code = int'($ceil(level)) - 1;
-        if (code < 0) code = 0;
-        if (code > 63) code = 63;
-        return code;
     endfunction
 
     // Current out of det in frames, at the loaded code
@@ -241,11 +224,11 @@ module logic_bench_lane #(
         end
         #1;
         level = decision_level();
-        low  = expected_code(level - TieLsb);
-        high = expected_code(level + TieLsb);
+        low  = pair.expected_code(level - TieLsb);
+        high = pair.expected_code(level + TieLsb);
         loaded = trim;
         logic_bench.note_calibration(BufferOffsetV + pair.analog.model.TrimLsbV * (real'(trim) - 32.0)
-                                     + ComparatorOffsetV / sensitivity(), low > 0 && high < 63);
+                                     + ComparatorOffsetV / pair.sensitivity(Period), low > 0 && high < 63);
         check(strobes == 6, $sformatf("6 strobes, found %0d", strobes));
         check(same_time(done_time - step_one, CalDoneNs),
               $sformatf("cal_done %0.1f us after the synchroniser's edge, found %0.3f us",
