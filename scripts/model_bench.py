@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from scripts.frame_bench import FrameError, cell_includes, read_figures, start, stop_runs
+from scripts.noise_figure import NoiseInputError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNAL_A = 10e-9
@@ -19,7 +20,7 @@ DARK_WINDOW_S = 100e-6
 AC_FREQUENCY_HZ = 1e3
 RTL_SOURCES = [ROOT / "model" / "channel_model.sv", ROOT / "model" / "frame_run.sv"]
 
-# Decks: the block runs, then the two transistor frames
+# Block decks, the dark run first since it takes longest
 BLOCKS = {
     "dark": ["benches/frame/circuit.sp", "benches/frame/bench_phases.sp", "benches/model/dark.sp"],
     "ctia_dc": ["benches/model/ctia_dc.sp"],
@@ -53,21 +54,10 @@ class ModelError(Exception):
     pass
 
 
-def read_table(path):
-    """Columns of a wrdata table with a header line, as lists of floats."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise ModelError(f"{path} holds no table")
-    width = len(lines[0])
-    rows = []
-    for line in lines[1:]:
-        if len(line) != width:
-            raise ModelError(f"{path} has a row of {len(line)} columns against {width}")
-        try:
-            rows.append([float(value) for value in line])
-        except ValueError as error:
-            raise ModelError(f"{path} has a value that is not a number") from error
-    return [list(column) for column in zip(*rows)]
+def read_sweep(path):
+    """The input and output columns of an open-loop sweep's wrdata table."""
+    _, columns = read_columns(path, 2)
+    return columns
 
 
 def fit_open_loop(inputs, outputs):
@@ -249,8 +239,8 @@ def run_decks(folder, decks, jobs):
 
 def fit_blocks(folder, logs):
     parameters = {}
-    ctia = fit_ctia(read_table(folder / "ctia_dc" / "ctia_dc_straight.txt")[1:],
-                    read_table(folder / "ctia_dc" / "ctia_dc_crossed.txt")[1:])
+    ctia = fit_ctia(read_sweep(folder / "ctia_dc" / "ctia_dc_straight.txt"),
+                    read_sweep(folder / "ctia_dc" / "ctia_dc_crossed.txt"))
     parameters.update(ctia)
     transimpedances = [read_figures(logs["ctia_ac"], [f"transimpedance_{state}"])[f"transimpedance_{state}"]
                        for state in ("straight", "crossed")]
@@ -305,7 +295,7 @@ def main():
         print(f"model_ramp_v = {model:.6f}")
         print(f"transistor_ramp_v = {transistor:.6f}")
         print(f"error_pct = {ramp_error_percent(model, transistor):.4f}")
-    except (ModelError, FrameError, subprocess.CalledProcessError, subprocess.TimeoutExpired, FileNotFoundError) as error:
+    except (ModelError, FrameError, NoiseInputError, subprocess.CalledProcessError, subprocess.TimeoutExpired, FileNotFoundError) as error:
         print(f"model: {error}", file=sys.stderr)
         stop_runs()
         return 1

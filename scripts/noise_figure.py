@@ -356,9 +356,14 @@ def frame_current_noise(frequency, density_v, transfer_v_per_a, frame_s=FRAME_S)
     if np.any(np.asarray(transfer_v_per_a) <= 0):
         raise NoiseInputError("transfer must be positive at every frequency")
     input_psd = (np.asarray(density_v) / np.asarray(transfer_v_per_a)) ** 2
-    grid = np.logspace(math.log10(frequency[0]), math.log10(frequency[-1]), 20000)
-    psd = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(input_psd, 1e-60))))
-    return math.sqrt(np.trapezoid(psd * frame_weight(grid, frame_s), grid))
+    return weighted_rms(frequency, np.maximum(input_psd, 1e-60), lambda grid: frame_weight(grid, frame_s))
+
+
+def weighted_rms(frequency, psd, weight, points=20000):
+    """sqrt of the integral of psd times weight, with psd interpolated log-log onto a fine grid."""
+    grid = np.logspace(math.log10(frequency[0]), math.log10(frequency[-1]), points)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(psd)))
+    return math.sqrt(np.trapezoid(power * weight(grid), grid))
 
 
 def frame_estimate(frequency, devices, transfer, chopped_paths, frame_s=FRAME_S, chop_hz=CHOP_HZ, names=None):

@@ -35,7 +35,6 @@ LPF_FRACTION = 0.756
 BAND_LOW_HZ = 0.1
 BAND_HIGH_HZ = noise_figure.CHOP_HZ
 SEED = 20251
-GRID_POINTS = 20000
 # Fit the 1/f part with first-order sources at half-decade corners
 CORNERS_HZ = 10.0 ** np.arange(-2.0, 4.01, 0.5)
 # The density above 10 kHz rises towards the chopper clock, which a sum of low-pass sources cannot follow.
@@ -112,9 +111,7 @@ def frame_step_weights(fraction=LPF_FRACTION, step_s=STEP_S):
 def expected_rms(frequency, density, weight=model_weight):
     """rms current over one frame of a density table, in A: sqrt of the integral of density^2 times weight."""
     frequency = np.asarray(frequency, dtype=float)
-    grid = np.logspace(math.log10(frequency[0]), math.log10(frequency[-1]), GRID_POINTS)
-    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.asarray(density, dtype=float) ** 2)))
-    return math.sqrt(np.trapezoid(power * weight(grid), grid))
+    return noise_figure.weighted_rms(frequency, np.asarray(density, dtype=float) ** 2, weight)
 
 
 def run_density(folder):

@@ -164,18 +164,14 @@ def test_frame_offset_without_a_ramp_fails(values):
         model_bench.fit_frame_offset(*values)
 
 
-def test_table_is_read():
-    columns = model_bench.read_table(CASES / "sweep_good.txt")
-    assert columns[1] == [-1e-3, 0.0, 1e-3]
-    assert columns[2] == [3.1, 1.6, 0.3]
+def test_sweep_is_read():
+    columns = model_bench.read_sweep(CASES / "sweep_good.txt")
+    assert list(columns[0]) == [-1e-3, 0.0, 1e-3]
+    assert list(columns[1]) == [3.1, 1.6, 0.3]
 
 
-@pytest.mark.parametrize("name", ["sweep_garbled.txt", "sweep_short_row.txt", "sweep_empty.txt"])
-def test_garbled_table_fails(name):
-    with pytest.raises(model_bench.ModelError):
-        model_bench.read_table(CASES / name)
-
-
-def test_missing_table_fails():
-    with pytest.raises(FileNotFoundError):
-        model_bench.read_table(CASES / "no_such_sweep.txt")
+@pytest.mark.parametrize("name", ["sweep_garbled.txt", "sweep_short_row.txt", "sweep_empty.txt",
+                                  "no_such_sweep.txt"])
+def test_garbled_or_missing_sweep_fails(name):
+    with pytest.raises(model_bench.NoiseInputError):
+        model_bench.read_sweep(CASES / name)

@@ -4,7 +4,8 @@
 * with the choppers standing still in each state in turn, ph1 high
 * (straight) and then ph2 high (crossed). The bias is a 5 uA sink, as in the
 * ctia_ramp bench, and out carries the 10 pF of the low-pass's sampling
-* capacitor, which has no effect at DC. Each sweep is written to a table.
+* capacitor, which has no effect at DC. Each sweep is written to a table of
+* (sweep, value) pairs.
 vsupply vdd 0 {vdd}
 
 * Feed vref and det through their source impedances
@@ -43,8 +44,6 @@ set num_threads=1
 op
 let supply_level = v(vdd)
 set supply = "$&supply_level"
-set wr_singlescale
-set wr_vecnames
 dc vin -3m 3m 2u
 let input = v(det) - v(vref)
 wrdata ctia_dc_straight.txt input v(out)
