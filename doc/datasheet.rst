@@ -304,7 +304,8 @@ steps of 0.2 mV bound it within 0.1 mV. The model's defaults are the typical fit
 Cint unit count halved in the one count that the layout script and the schematic share, gives a fitted Cint of
 7.03 pF against 14.05 pF at typical (``--blocks-only`` on the patched and extracted netlist, outside CI).
 
-Long records on the model run as make targets outside CI.
+Long records on the model run as make targets outside CI. The results below come from runs on the sources of
+commit 2eaf3b4, and every figure is the model's.
 
 .. list-table::
    :header-rows: 1

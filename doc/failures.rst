@@ -446,3 +446,16 @@ the fix that stands in the sources now.
      - The comparator alone, without mismatch, has a systematic offset of
        0.6 to 0.7 mV at typical.
      - The run sweeps from -2 to +2 mV in steps of 0.2 mV.
+   * - flow bench
+     - With CORNERS = slow fast the flow's final metrics gave one setup and
+       one hold slack, with no corner named.
+     - The flow times both corners in one session and reports the worst.
+     - ``flow/time_corners.tcl`` times each corner in its own scene on the
+       routed layout and its SPEF, and the bench prints the worst of them.
+   * - flow bench
+     - The flow's typical Liberty and the kit's slow and fast views named
+       the cells' footprints differently.
+     - The platform's own Liberty copies are an older release (0.1.3) than
+       the kit's under PDK_ROOT (0.1.4).
+     - ``flow/config.mk`` takes the slow, fast and typical Liberty from the
+       kit for every stage.
