@@ -108,9 +108,14 @@ clkgen-ripple:
 	    --out build/signoff/reviews/clkgen_ripple_$$corner || exit 1; \
 	done
 
-# Run start-up with the ripple at four phases against clk
+# Run start-up with the ripple at several phases against clk
+# Phase 0 puts the ripple's rising edge on clk's rising edge, and 144 puts its
+# edges about 0.1 us after the CTIA's chopper flips.
+RIPPLE_PHASES ?= 0,90,180,270
+RIPPLE_SAMPLES ?= 0
 ripple-phases: cosim pex
-	$(SIGNOFF_SIM) startup --corner $(CORNER) --samples 0 --at ripple_phase=0,90,180,270 --out build/signoff/ripple
+	$(SIGNOFF_SIM) startup --corner $(CORNER) --samples $(RIPPLE_SAMPLES) --at ripple_phase=$(RIPPLE_PHASES) \
+	  -j $(JOBS) --out build/signoff/ripple
 
 # Count the supply-ramp runs that stop, 8 seeds at slow_cold and typical, with and without the logic
 ramp-stops: cosim

@@ -3,7 +3,8 @@
 * through cal_switch in frame mode (cal low through level_up) and senses det_far; bias from
 * bias_gen, trim_dac at code 100000 through level_up, vref 1.1 V through 1 kohm. Detector
 * 16.7 kohm || 6.1 pF from det_far to det; det held by the CTIA's virtual ground (integrating),
-* its output mid-range and loaded by the LPF sampling cap (10 pF cap_cmim).
+* its output mid-range and loaded by the LPF sampling cap (10 pF cap_cmim) directly. The channel
+* has the LPF's 100 kohm in front of that cap, and the cap off in ph2, which leaves less margin.
 * The chopper stands still in each state in turn: ph1 high (straight), then ph2 high (crossed),
 * set through the slice's state parameter. pm_deg is the smaller of the two margins.
 * Per state: pm, the loop's DC gain (gain, at 0.2 Hz) and unity-gain frequency (ugf), and the

@@ -3,8 +3,10 @@
 * driving det_far through cal_switch in frame mode (cal low through level_up), trim_dac at code
 * 100000 through level_up, all control lines from bench sources through 500 ohm; vref 1.1 V
 * through 1 kohm. Detector 6.1 pF || 16.7 kohm between det and det_far; CTIA output loaded by
-* the LPF sampling cap (10 pF cap_cmim, its load in ph1). The choppers stand still in each state
-* in turn, ph1 high (straight) then ph2 high (crossed), through the slice's state parameter.
+* the LPF sampling cap (10 pF cap_cmim) directly. The channel has the LPF's 100 kohm in front of
+* that cap, and the cap off in ph2, which leaves the loop less margin. The choppers stand still in
+* each state in turn, ph1 high (straight) then ph2 high (crossed), through the slice's state
+* parameter.
 * Two identical slices at the same operating point. xa is the closed loop. In xb the CTIA's vref
 * port follows det's AC (DC from xa's vref), so its OTA sees no differential signal while every
 * passive load, the buffer and its loop stay: the loop with its controlled source killed.

@@ -3,9 +3,9 @@ Channel noise over one frame
 * from benches/ss_slice.inc (bias_gen, ctia, buffer tracking through cal_switch in frame mode,
 * trim_dac at code 100000 through level_up), not channel_core. The LPF and CDS are left out:
 * scripts/noise_figure.py adds their sampled kT/C and the CDS frame weighting; the CTIA output
-* carries the LPF sampling cap (10 pF cap_cmim, its load in ph1). The choppers of the CTIA and
-* the buffer stand still (ph1). The detector resistor is noiseless, since its own noise is
-* excluded. AC bench: no supply ripple.
+* carries the LPF sampling cap (10 pF cap_cmim) directly, without the LPF's 100 kohm. The
+* choppers of the CTIA and the buffer stand still (ph1). The detector resistor is noiseless,
+* since its own noise is excluded. AC bench: no supply ripple.
 * Chopped devices: those between an input chopper and its output chopper. The control section
 * names each by its kind and the nets at its terminals, not by its instance, and writes them to
 * chopped_devices.txt, since an extracted core splits a device into fingers with names of its

@@ -5,7 +5,8 @@
 * benches/ss_slice.inc (bias_gen, ctia, buffer, trim_dac at code 100000 through level_up, cal_switch
 * with cal low through level_up). The CTIA holds det at vref as in a frame, its output mid-range.
 * Detector 16.7 kohm || 6.1 pF from det to det_far; CTIA output loaded by the LPF sampling cap
-* (10 pF cap_cmim, the load in ph1). vref 1.1 V through 1 kohm. Logic highs ride on vdd.
+* (10 pF cap_cmim) directly, without the LPF's 100 kohm. vref 1.1 V through 1 kohm. Logic highs
+* ride on vdd.
 * Small-signal AC: the 1 MHz ripple is the AC source itself, so the deck carries no ripple.
 * Bench-only aids (R7): a noiseless 1e15 H inductor with a source from out to det closes the DC
 * path across Cint (out = det + 0.4 V); a second one holds det at DC from vhold. vhold is set by

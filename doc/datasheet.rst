@@ -123,7 +123,7 @@ says where each figure comes from, and ``signoff/pending`` lists what is not met
      - slow_cold
      - fast_hot
      - source
-   * - bias after calibration, six mismatch seeds
+   * - bias after calibration, six mismatch seeds, ripple locked, its rising edge on clk's rising edge
      - 150 uV
      - 3.3 to 19.8 uV
      - 5.5 to 24.9 uV
@@ -141,7 +141,7 @@ says where each figure comes from, and ``signoff/pending`` lists what is not met
      - 0.297 %
      - 0.229 %
      - extracted core
-   * - integral nonlinearity of out, 0 to 20 nA
+   * - integral nonlinearity of out, 0 to 20 nA, ripple locked, its rising edge on clk's rising edge
      - 0.5 % FS
      - 0.036 %
      - 0.039 %
@@ -190,6 +190,13 @@ says where each figure comes from, and ``signoff/pending`` lists what is not met
      -
      - OpenROAD flow
 
+A ripple whose edges fall just after the CTIA's chopper flips moves the calibrated code by several LSB and leaves
+several times the bias of the table, within the specification's limit. With its edges about 0.1 us after the flips,
+seeds 1 and 2 at typical calibrate to codes 29 and 28 with biases of 55.5 and 73.5 uV, close to the stretch limit
+of 80 uV. At the startup bench's phase the same seeds give code 32 with 5.7 and 4.1 uV (``make ripple-phases
+RIPPLE_PHASES=0,144,324 RIPPLE_SAMPLES=2`` on the circuit of commit d67bcd6, extracted core, outside CI). Other
+ripple phases give more integral nonlinearity, and an unlocked ripple misses the limit (see the pending list).
+
 Curves
 ------
 
@@ -212,7 +219,8 @@ counts lies below 1 kHz, where the chopped buffer's white noise sets the floor.
 .. image:: noise.png
 
 Loop gain of the buffer at typical in both chopper states, with the detector load and the extracted CTIA core
-beside it (CI run of commit c4dfcf8).
+beside it (CI run of commit c4dfcf8). The bench puts the low-pass's 10 pF sampling capacitor directly on the CTIA
+output, where the channel has the low-pass's 100 kohm in front of it and less margin.
 
 .. image:: buffer_loop.png
 
@@ -352,5 +360,6 @@ Open items
 
 ``signoff/pending`` lists what is not met. The review rows of ``doc/design_review.rst`` record the CTIA's
 headroom at slow_cold with 20 nA and the largest residual of either sign, the bias with the largest CTIA offset
-at four ripple phases, the output with an unlocked ripple and the ripple's polarity against clk. The CI run takes more CPU time than its budget of 12,000 CPU-seconds, and the README gives each bench's
-share.
+at four ripple phases, the bias with the ripple's edges just after the CTIA's flips, the output with an unlocked
+ripple and the ripple's polarity against clk. The CI run takes more CPU time than its budget of 12,000
+CPU-seconds, and the README gives each bench's share.

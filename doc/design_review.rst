@@ -371,3 +371,11 @@ column says what has been run on the schematic so far. A row that says
        of row S1 the ramps at typical were 164.7 and 66.7 mV. A ripple that
        drifts against clk after calibration still moves the output by up to
        0.11 nA, twice the noise limit. Listed in signoff/pending
+   * - S6
+     - major
+     - Calibration nulls supply ripple rectified at the CTIA's flips,
+       which frames lack.
+     - Not cured.
+     - make ripple-phases at 0, 144 and 324 degrees, two seeds
+     - typical, commit d67bcd6: codes 32, 28 to 29 and 33, bias up to
+       73.5 uV, pending

@@ -84,18 +84,18 @@ datasheet `doc/datasheet.rst` gives the same figures with the model's fitted par
 
 | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| bias after calibration, six mismatch seeds | ≤ 150 µV | 3.3 to 19.8 µV | 5.5 to 24.9 µV | 2.0 to 21.8 µV |
+| bias after calibration, six mismatch seeds, ripple locked, its rising edge on clk's rising edge | ≤ 150 µV | 3.3 to 19.8 µV | 5.5 to 24.9 µV | 2.0 to 21.8 µV |
 | bias before trim, reported, six seeds | | 19.1 to 43.3 µV | 21.0 to 42.3 µV | 27.8 to 39.9 µV |
 | calibration done | ≤ 350 µs | 322.4 µs | 322.4 µs | 322.4 µs |
 | integrated output at 10 nA against I·T/Cint | ≤ 1 % | 0.231 % | 0.297 % | 0.229 % |
-| integral nonlinearity of out, 0 to 20 nA | ≤ 0.5 % FS | 0.036 % | 0.039 % | 0.043 % |
+| integral nonlinearity of out, 0 to 20 nA, ripple locked, its rising edge on clk's rising edge | ≤ 0.5 % FS | 0.036 % | 0.039 % | 0.043 % |
 | integral nonlinearity of the CTIA ramp, 0 to 20 nA | | 0.005 % | 0.003 % | 0.006 % |
 | V(det_far) − V(det) at 20 nA, residual bias | | −23.9 µV | −28.9 µV | −13.3 µV |
 | noise over one frame, estimate from .noise | ≤ 50 pA | 16.0 pA | 15.1 pA | 17.0 pA |
 | buffer noise at 1 Hz, choppers standing still | | 752 nV/√Hz | 691 nV/√Hz | 826 nV/√Hz |
 | buffer supply rejection at 100 kHz, worse chopper state | ≥ 26 dB | 37.0 dB | 37.3 dB | 36.8 dB |
-| CTIA loop phase margin, both chopper states | ≥ 45° | 76.3° | 75.4° | 76.8° |
-| buffer loop phase margin, both chopper states | ≥ 45° | 77.4° | 75.6° | 77.6° |
+| CTIA loop phase margin, both chopper states, with the 10 pF sampling capacitor directly on the CTIA output | ≥ 45° | 76.3° | 75.4° | 76.8° |
+| buffer loop phase margin, both chopper states, with the 10 pF sampling capacitor directly on the CTIA output | ≥ 45° | 77.4° | 75.6° | 77.6° |
 | trim DAC reference loop phase margin | ≥ 45° | 85.6° | 85.5° | 85.7° |
 | bias generator settling | ≤ 10 µs | 0 µs | 0 µs | 0 µs |
 | power, both supplies | ≤ 1.1 mW | 0.65 mW | | |
@@ -106,6 +106,15 @@ datasheet `doc/datasheet.rst` gives the same figures with the model's fitted par
 | control logic worst setup and hold slack, slow and fast corners | ≥ 0 ns | 4999.68 and 0.176 ns | | |
 | buffer without its Miller capacitor, planted fault | fails buffer_stability | caught | caught | caught |
 | SAR that tries the LSB first, planted fault | fails logic_bench | caught, 253 failures | | |
+
+A ripple whose edges fall just after the CTIA's chopper flips moves the calibrated code by several LSB and leaves
+several times the bias of the table, within the specification's limit. With its edges about 0.1 µs after the flips,
+seeds 1 and 2 at typical calibrate to codes 29 and 28 with biases of 55.5 and 73.5 µV, close to the stretch limit
+of 80 µV. At the startup bench's phase the same seeds give code 32 with 5.7 and 4.1 µV (`make ripple-phases
+RIPPLE_PHASES=0,144,324 RIPPLE_SAMPLES=2` on the circuit of commit d67bcd6, outside CI). Other ripple phases give
+more integral nonlinearity, and an unlocked ripple misses the limit (see the pending list). The two loop benches
+put the low-pass's 10 pF sampling capacitor directly on the CTIA output, where the channel has the low-pass's
+100 kohm in front of it and less margin.
 
 Rows that are not met, and every part that is not built yet, stand in `signoff/pending` with their best figure
 and reason.
@@ -209,7 +218,7 @@ too, since the startup bench simulates its extracted netlist.
 | `make layout-picture` | the layout picture `doc/ctia_layout.png` |
 | `make ctia_ramp` | the CTIA alone against a reference capacitor (`signoff/ctia.toml`) at `CORNER` |
 | `make block BENCH=name` | one block bench of `benches/blocks.toml` at `CORNER` |
-| `make ripple-phases` | the startup bench with the supply ripple at 0, 90, 180 and 270 degrees |
+| `make ripple-phases` | the startup bench with the supply ripple at `RIPPLE_PHASES` (default 0, 90, 180 and 270 degrees) on `RIPPLE_SAMPLES` mismatch seeds (default none) |
 | `make crossings` | each block's shortest bench at the crossing corners of `benches/blocks.toml`, and startup with an unlocked ripple |
 | `make reviews` | the review runs of `doc/design_review.rst` |
 | `make clkgen-ripple` | a dark frame with clkgen's phases at both ripple polarities, at typical and slow_cold |
